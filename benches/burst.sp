@@ -1,0 +1,58 @@
+* Ketfe burst: injected charge counted by the sequencer through d_cosim
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/disc.spice
+.include $ROOT/spice/ketfe.spice
+.param cdet=5p ileak=100n
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* CHANNEL
+xdut in hit vth vinjref inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en
++ trim0 trim1 trim2 trim3 trim4 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
+xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias
+xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static
+xsensor in 0 bench_sensor
+
+* CALIBRATION PULSE
+* 1 fC from the sensor while the sequencer is held in reset; the threshold
+* follower holds its peak from then on.
+isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0)
+xvth xdut.sha vth 0 bench_threshold
+
+* SEQUENCER
+aclock 0 clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[40Meg 40Meg]
+vreset reset_a 0 pwl(0 0 1u 0 1.001u {vddd})
+areset [reset_a hit_a] [rst_n hit_d] to_logic
+.model to_logic adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
+adut [hit_d rst_n clk] [done test_en_d strobe_d c7 c6 c5 c4 c3 c2 c1 c0] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ketfe_seq_cosim.vvp"]
+aout [test_en_d strobe_d c7 c6 c5 c4 c3 c2 c1 c0] [test_en_l strobe_l code7 code6 code5 code4 code3 code2 code1 code0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n
+
+* LOGIC DRIVERS
+xbt test_en test_en_l vddd 0 sg13g2_buf_1
+xbs strobe strobe_l vddd 0 sg13g2_buf_1
+xb0 inj0 code0 vddd 0 sg13g2_buf_1
+xb1 inj1 code1 vddd 0 sg13g2_buf_1
+xb2 inj2 code2 vddd 0 sg13g2_buf_1
+xb3 inj3 code3 vddd 0 sg13g2_buf_1
+xb4 inj4 code4 vddd 0 sg13g2_buf_1
+xb5 inj5 code5 vddd 0 sg13g2_buf_1
+xb6 inj6 code6 vddd 0 sg13g2_buf_1
+xb7 inj7 code7 vddd 0 sg13g2_buf_1
+xbh hit_a hit vddd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(xdut.sha) v(vth) v(hit) v(strobe)
+tran 0.2n 23u
+meas tran pedestal find v(xdut.sha) at=290n
+meas tran threshold find v(vth) at=900n
+let amp_1fc_mv = (threshold - pedestal) * 1000
+echo "threshold_mv = $&amp_1fc_mv"
+.endc
+.end

@@ -1,0 +1,71 @@
+* Bench bias and reference sources of the channel
+
+* SETTINGS
+* Mid trim code 16 gives no offset.
+.param ib_pre=5u ib_amp=5u ib_disc=4u ib_trim=2u ib_inj=2u vinjref=0.2048
+
+* Sensor pulses are 2 ns long with 0.2 ns edges, so 1 fC is 1.8 ns at i1fc.
+.param i1fc={1e-15/1.8e-9}
+.param trim0=0 trim1=0 trim2=0 trim3=0 trim4=1
+
+* BIAS CURRENTS
+* Drawn from VDDA, so the power bench counts them as analog current.
+.subckt bench_bias IBPRE IBAMP IBDISC IBTRIM IBINJ VINJREF VDDA VSSA
+ipre VDDA IBPRE {ib_pre}
+iamp VDDA IBAMP {ib_amp}
+idisc VDDA IBDISC {ib_disc}
+itrim VDDA IBTRIM {ib_trim}
+iinj VDDA IBINJ {ib_inj}
+vref ref VSSA {vinjref}
+rref ref VINJREF 1k
+.ends bench_bias
+
+* STATIC PINS
+* Trim code and test enable through the source impedance of a tie cell.
+.subckt bench_static TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDD VSSD
+v0 t0 VSSD {vddd*trim0}
+v1 t1 VSSD {vddd*trim1}
+v2 t2 VSSD {vddd*trim2}
+v3 t3 VSSD {vddd*trim3}
+v4 t4 VSSD {vddd*trim4}
+r0 t0 TRIM0 1k
+r1 t1 TRIM1 1k
+r2 t2 TRIM2 1k
+r3 t3 TRIM3 1k
+r4 t4 TRIM4 1k
+.ends bench_static
+
+* SENSOR
+* 5 pF strip with leakage; the signal is electron charge, so both currents leave IN.
+.subckt bench_sensor IN VSS
+cstrip IN VSS {cdet}
+ileak IN VSS {ileak}
+.ends bench_sensor
+
+* THRESHOLD
+* Peak follower on the shaper output: it sits at the pedestal until the 1 fC
+* calibration pulse and then holds its peak, which is the pedestal plus the
+* 1 fC amplitude. It stops following at thold, so later pulses leave it alone.
+* It stands for the chip's global threshold DAC.
+.subckt bench_threshold SHA VTH VSS thold=800n
+bfollow VSS peak I = 1m * max(v(SHA, VSS) - v(peak, VSS), 0) * u({thold} - time)
+chold peak VSS 1p
+rhold peak VSS 1T
+evth drive VSS peak VSS 1
+rvth drive VTH 1k
+.ends bench_threshold
+
+* IDLE INJECTOR
+* Code, strobe and test enable held low: the injector is powered down with its switch on.
+.subckt bench_idle INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 STROBE TEST_EN VSSD
+r0 INJ0 VSSD 1k
+r1 INJ1 VSSD 1k
+r2 INJ2 VSSD 1k
+r3 INJ3 VSSD 1k
+r4 INJ4 VSSD 1k
+r5 INJ5 VSSD 1k
+r6 INJ6 VSSD 1k
+r7 INJ7 VSSD 1k
+rs STROBE VSSD 1k
+rt TEST_EN VSSD 1k
+.ends bench_idle

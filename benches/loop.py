@@ -1,0 +1,116 @@
+"""Loop gain of each feedback amplifier of the channel, by double injection."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from ketfe.loopgain import LoopError, break_loop, margins, return_ratio  # noqa: E402
+
+# Each loop is broken at the gate of the device that closes it.
+LOOPS = [
+    ("preamp", "preamp", "XM1", 2, "xpre"),
+    ("booster", "booster", "XMI", 2, "xboo"),
+    ("shaper", "shaper", "XMF", 2, "xsha"),
+    ("injref", "injector", "XM2", 2, "xinj"),
+]
+
+DECK = """* Ketfe loop gain, {name} {run}
+.include {header}
+.include {cells}
+.include {root}/benches/fixture.spice
+.include {root}/spice/disc.spice
+.include {root}/spice/ketfe.spice
+.param cdet={cdet} ileak={ileak}
+{probes}
+
+* SUPPLIES
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+
+* CHANNEL
+xdut in hit vth vinjref inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en
++ trim0 trim1 trim2 trim3 trim4 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
+xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias
+xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static
+xsensor in 0 bench_sensor
+
+* The injector is on at full scale with its switch closed, so that its
+* reference loop runs; the threshold sits well above the pulse range.
+vvth vth 0 0.95
+rstrobe strobe vddd 1k
+rtest test_en vddd 1k
+{codes}
+
+.control
+set num_threads=1
+op
+ac dec 40 1k 10g
+wrdata {data} v(xdut.{instance}.loop_r) v.xdut.{instance}.vloop#branch
+.endc
+.end
+"""
+
+
+def run(deck_text, path, log_path):
+    with open(path, "w") as handle:
+        handle.write(deck_text)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(path), timeout=600)
+    if result.returncode != 0:
+        raise LoopError(f"ngspice failed on {path}, see {log_path}")
+
+
+def read_data(path):
+    if not os.path.exists(path):
+        raise LoopError(f"no data in {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6 or data.shape[0] < 10:
+        raise LoopError(f"unexpected data in {path}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    cdet = os.environ.get("SIGNOFF_CDET", "5p")
+    ileak = os.environ.get("SIGNOFF_ILEAK", "0")
+    codes = "\n".join(f"rcode{bit} inj{bit} vddd 1k" for bit in range(8))
+
+    failed = False
+    for name, cell, device, terminal, instance in LOOPS:
+        cells = os.path.join(folder, f"cells_{name}.spice")
+        with open(cells, "w") as handle:
+            handle.write(break_loop(netlist, cell, device, terminal))
+        readings = {}
+        for run_name, vac, iac in (("voltage", 1, 0), ("current", 0, 1)):
+            data = os.path.join(folder, f"loop_{name}_{run_name}.txt")
+            deck = DECK.format(name=name, run=run_name, header=header, cells=cells, root=root,
+                               cdet=cdet, ileak=ileak, probes=f".param loop_vac={vac} loop_iac={iac}",
+                               codes=codes, data=data, instance=instance)
+            run(deck, os.path.join(folder, f"loop_{name}_{run_name}.sp"),
+                os.path.join(folder, f"loop_{name}_{run_name}.log"))
+            readings[run_name] = read_data(data)
+        frequency, v_return, _ = readings["voltage"]
+        _, _, i_probe = readings["current"]
+        try:
+            result = margins(frequency, return_ratio(v_return, i_probe))
+        except LoopError as error:
+            print(f"# {name}: {error}")
+            failed = True
+            continue
+        print(f"pm_{name}_deg = {result['pm_deg']:.2f}")
+        print(f"# {name}: unity gain at {result['unity_hz'] / 1e6:.1f} MHz")
+        if name == "booster":
+            print(f"loopgain_booster = {result['dc_gain']:.3f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
