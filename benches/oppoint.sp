@@ -1,33 +1,33 @@
 * Front-end operating point: least saturation margin over every transistor
 
-.param cdet=5p ileak=0
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/disc.spice
+.include $ROOT/spice/ketfe.spice
+.param cdet=5p ileak=100n
 
-* SUPPLY AND BIAS
-vdda VDDA 0 {vdd}
-ibpre VDDA IBPRE 5u
-ibamp VDDA IBAMP 5u
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 
-* SENSOR
-cdet IN 0 {cdet}
-ileak IN 0 {ileak}
+* CHANNEL
+xdut in hit vth vinjref inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en
++ trim0 trim1 trim2 trim3 trim4 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
+xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias
+xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static
+xidle inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en 0 bench_idle
+xsensor in 0 bench_sensor
+xload hit_load hit vddd 0 sg13g2_buf_1
 
-* FRONT END
-xpre IN PRE IBPRE VDDA 0 preamp
-xboo PRE BOO IBAMP NBIAS VDDA 0 booster
-xsha BOO SHA NBIAS VDDA 0 shaper
-
-* DISCRIMINATOR INPUT STAND-IN
-vdsrc DSRC 0 0.25
-xdin VDDA SHA DSRC 0 sg13_lv_nmos w=4u l=1u ng=1
-xcsha SHA 0 cparasitic C=10f
+* The threshold sits well above the pulse range, so the discriminator rests.
+vvth vth 0 0.95
 
 .control
 set num_threads=1
 op
 
 * The kit device is a subcircuit, so vsat (vds minus vdsat) is read from its inner PSP instance.
-set nmos = ( xpre.xm1 xpre.xm2 xpre.xm5 xpre.xm6 xpre.xmb1 xpre.xmb2 xpre.xmb4 xpre.xmb7 xboo.xmi xboo.xmc xboo.xmk xboo.xmd xboo.xmn1 xboo.xmn2 xboo.xmnv xsha.xma xsha.xmr1 xsha.xmt1a xsha.xmt1b xsha.xmf xsha.xmr2 xsha.xmt2a xsha.xmt2b xsha.xmt3 )
-set pmos = ( xpre.xm3 xpre.xm4 xpre.xmb3 xpre.xmb5 xpre.xmb6 xboo.xmpc xboo.xmps xboo.xmpd xboo.xmpv xboo.xmpb xsha.xmpl xsha.xmpr xsha.xmo )
+set nmos = ( xdut.xpre.xm1 xdut.xpre.xm2 xdut.xpre.xm5 xdut.xpre.xm6 xdut.xpre.xmb1 xdut.xpre.xmb2 xdut.xpre.xmb4 xdut.xpre.xmb7 xdut.xboo.xmi xdut.xboo.xmc xdut.xboo.xmk xdut.xboo.xmd xdut.xboo.xmn1 xdut.xboo.xmn2 xdut.xboo.xmnv xdut.xsha.xma xdut.xsha.xmr1 xdut.xsha.xmt1a xdut.xsha.xmt1b xdut.xsha.xmf xdut.xsha.xmr2 xdut.xsha.xmt2a xdut.xsha.xmt2b xdut.xsha.xmt3 )
+set pmos = ( xdut.xpre.xm3 xdut.xpre.xm4 xdut.xpre.xmb3 xdut.xpre.xmb5 xdut.xpre.xmb6 xdut.xboo.xmpc xdut.xboo.xmps xdut.xboo.xmpd xdut.xboo.xmpv xdut.xboo.xmpb xdut.xsha.xmpl xdut.xsha.xmpr xdut.xsha.xmo )
 let least = 10
 set worst = none
 let count = 0

@@ -1,63 +1,67 @@
-* Front-end pulse response: gain, peaking time and recovery after a large hit
+* Ketfe pulse response: gain, peaking time and hits after a large charge
 
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/disc.spice
+.include $ROOT/spice/ketfe.spice
 .param cdet=5p ileak=0
-.param qunit=1e-15 tedge=0.2n twidth=2n
-.param iunit={qunit/(twidth-tedge)}
 
-* SUPPLY AND BIAS
-vdda VDDA 0 {vdd}
-ibpre VDDA IBPRE 5u
-ibamp VDDA IBAMP 5u
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 
-* SENSOR
-cdet IN 0 {cdet}
-ileak IN 0 {ileak}
-isig IN 0 pwl(
-+ 100n 0 {100n+tedge} {1*iunit} {100n+twidth-tedge} {1*iunit} {100n+twidth} 0
-+ 500n 0 {500n+tedge} {2*iunit} {500n+twidth-tedge} {2*iunit} {500n+twidth} 0
-+ 1000n 0 {1000n+tedge} {10*iunit} {1000n+twidth-tedge} {10*iunit} {1000n+twidth} 0
-+ 1100n 0 {1100n+tedge} {2*iunit} {1100n+twidth-tedge} {2*iunit} {1100n+twidth} 0
-+ 3000n 0 {3000n+tedge} {10*iunit} {3000n+twidth-tedge} {10*iunit} {3000n+twidth} 0
-+ 4000n 0 {4000n+tedge} {2*iunit} {4000n+twidth-tedge} {2*iunit} {4000n+twidth} 0 )
+* CHANNEL
+xdut in hit vth vinjref inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en
++ trim0 trim1 trim2 trim3 trim4 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
+xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias
+xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static
+xidle inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en 0 bench_idle
+xsensor in 0 bench_sensor
+xvth xdut.sha vth 0 bench_threshold
+xload hit_load hit vddd 0 sg13g2_buf_1
 
-* FRONT END
-xpre IN PRE IBPRE VDDA 0 preamp
-xboo PRE BOO IBAMP NBIAS VDDA 0 booster
-xsha BOO SHA NBIAS VDDA 0 shaper
+* SENSOR PULSES
+* 1 fC at 300 ns sets the gain and the threshold, 2 fC at 1.5 us the peaking
+* time; then 10 fC followed by 2 fC 100 ns and 1 us later.
+isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0
++ 1.5u 0 1.5002u {2*i1fc} 1.5018u {2*i1fc} 1.502u 0
++ 3u 0 3.0002u {10*i1fc} 3.0018u {10*i1fc} 3.002u 0
++ 3.1u 0 3.1002u {2*i1fc} 3.1018u {2*i1fc} 3.102u 0
++ 5u 0 5.0002u {10*i1fc} 5.0018u {10*i1fc} 5.002u 0
++ 6u 0 6.0002u {2*i1fc} 6.0018u {2*i1fc} 6.002u 0)
 
-* DISCRIMINATOR INPUT STAND-IN
-vdsrc DSRC 0 0.25
-xdin VDDA SHA DSRC 0 sg13_lv_nmos w=4u l=1u ng=1
-xcsha SHA 0 cparasitic C=10f
-
-.save v(SHA)
-
+* A missing edge leaves its time at zero, so its flag reads 0.
 .control
 set num_threads=1
-tran 0.05n 4300n
+save v(xdut.sha) v(vth) v(hit)
+tran 0.05n 6.3u
 
-* 1 fC gain
-meas tran base1 avg v(SHA) from=80n to=100n
-meas tran peak1 max v(SHA) from=100n to=200n
-let gain = (peak1 - base1)*1e3
+* GAIN AND PEAKING
+meas tran pedestal avg v(xdut.sha) from=250n to=300n
+meas tran peak_1fc max v(xdut.sha) from=300n to=400n
+let gain = (peak_1fc - pedestal) * 1000
+meas tran peak_2fc max v(xdut.sha) from=1.5u to=1.6u
+let slope = deriv(v(xdut.sha))
+meas tran t_peak when slope=0 fall=1 from=1.505u to=1.6u
+let peaking = (t_peak - 1.5u) * 1e9
+let t_2fc = 0
+meas tran t_2fc when v(hit)=0.57 rise=1 from=1.5u to=1.6u
+let hit_2 = t_2fc gt 0
 echo "gain_mv_fc = $&gain"
-
-* 2 fC peaking time from the pulse start
-meas tran base2 avg v(SHA) from=480n to=500n
-meas tran peak2 max v(SHA) from=500n to=600n
-let slope = deriv(v(SHA))
-meas tran tpeak2 when slope=0 fall=1 from=505n to=600n
-let peaking = (tpeak2 - 500n)*1e9
 echo "peaking_ns = $&peaking"
+echo "hit_2fc = $&hit_2"
 
-* 2 fC after 10 fC, 100 ns and 1 us later
-meas tran base3 find v(SHA) at=1100n
-meas tran peak3 max v(SHA) from=1100n to=1200n
-meas tran base4 avg v(SHA) from=3980n to=4000n
-meas tran peak4 max v(SHA) from=4000n to=4100n
-let recover_100 = (peak3 - base3)*1e3/gain
-let recover_1u = (peak4 - base4)*1e3/gain
-echo "recover_100ns_fc = $&recover_100"
-echo "recover_1us_fc = $&recover_1u"
+* HITS AFTER 10 FC
+let t_second = 0
+let t_late = 0
+meas tran t_second when v(hit)=0.57 rise=2 from=2.95u to=3.3u
+meas tran t_late when v(hit)=0.57 rise=1 from=5.95u to=6.2u
+meas tran t_large_on when v(hit)=0.57 rise=1 from=2.95u to=3.1u
+meas tran t_large_off when v(hit)=0.57 fall=1 from=3u to=5u
+let over_10fc = (t_large_off - t_large_on) * 1e9
+let fired_100 = t_second gt 0
+let fired_1u = t_late gt 0
+echo "over_threshold_10fc_ns = $&over_10fc"
+echo "fired_100ns = $&fired_100"
+echo "fired_1us = $&fired_1u"
 .endc
 .end

@@ -30,7 +30,7 @@ C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDDA}
 T {load cascode} 1260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPS l=1u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l13 lab=SP}
-C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=PB}
+C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=PBF}
 C {lab_pin.sym} 1820 -30 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=VDDA}
 T {load source, 7 x 5 uA, weak inversion for headroom} 1860 -10 0 0 0.2 0.2 {}
@@ -42,10 +42,10 @@ C {sg13g2_pr/rppd.sym} 600 240 0 0 {name=R2 w=0.5u l=311u model=rppd body=VSSA s
 C {lab_pin.sym} 600 210 0 0 {name=l19 lab=OUT}
 C {lab_pin.sym} 600 270 0 0 {name=l20 lab=F}
 T {feedback resistor, gain R2/R1 = 8} 660 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 240 0 0 {name=C2 model=cap_cmim w=5.3u l=5.3u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 240 0 0 {name=C2 model=cap_cmim w=6.4u l=6.4u spiceprefix=X m=1}
 C {lab_pin.sym} 1200 210 0 0 {name=l21 lab=F}
 C {lab_pin.sym} 1200 270 0 0 {name=l22 lab=OUT}
-T {R2 C2 integration} 1260 230 0 0 0.2 0.2 {}
+T {R2 C2 integration, sized with the shaper CI to center peaking between ff_cold and ss_hot} 1260 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MK l=2u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 1 {name=l23 lab=F}
 C {lab_pin.sym} 1780 240 0 0 {name=l24 lab=NBIAS}
@@ -58,10 +58,10 @@ C {lab_pin.sym} -20 480 0 0 {name=l28 lab=NBIAS}
 C {lab_pin.sym} 20 510 0 1 {name=l29 lab=VSSA}
 C {lab_pin.sym} 20 480 0 1 {name=l30 lab=VSSA}
 T {IBAMP diode, 4 units of 1.25 uA} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 480 0 0 {name=RN w=0.5u l=20u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 480 0 0 {name=RN w=0.5u l=200u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 450 0 0 {name=l31 lab=IBAMP}
 C {lab_pin.sym} 600 510 0 0 {name=l32 lab=NBIAS}
-T {bias line filter} 660 470 0 0 0.2 0.2 {}
+T {NBIAS filter, 0.5 MOhm} 660 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MN1 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l33 lab=PB}
 C {lab_pin.sym} 1180 480 0 0 {name=l34 lab=NBIAS}
@@ -113,3 +113,18 @@ C {lab_pin.sym} 1800 990 0 0 {name=l64 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CNBIAS model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l65 lab=NBIAS}
 C {lab_pin.sym} 0 1230 0 0 {name=l66 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CFNB model=cap_cmim w=25u l=25u spiceprefix=X m=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l67 lab=NBIAS}
+C {lab_pin.sym} 600 1230 0 0 {name=l68 lab=VSSA}
+T {NBIAS decoupling, 0.3 MHz with RN, also quiets the shaper tails} 660 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 1200 0 0 {name=RFPB w=0.5u l=200u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1170 0 0 {name=l69 lab=PB}
+C {lab_pin.sym} 1200 1230 0 0 {name=l70 lab=PBF}
+T {MPS gate filter, 0.5 MOhm} 1260 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=CFPB model=cap_cmim w=25u l=25u spiceprefix=X m=1}
+C {lab_pin.sym} 1800 1170 0 0 {name=l71 lab=PBF}
+C {lab_pin.sym} 1800 1230 0 0 {name=l72 lab=VDDA}
+T {MPS gate decoupling. MPS runs undegenerated in weak inversion, so its gate noise goes straight into OUT} 1860 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1440 0 0 {name=CPBF model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1410 0 0 {name=l73 lab=PBF}
+C {lab_pin.sym} 0 1470 0 0 {name=l74 lab=VSSA}

@@ -17,13 +17,13 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
 T {input, gm about 4 mS at 180 uA in moderate inversion} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=X}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=VC}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=VCF}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=D1}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VSSA}
 T {cascode, 40 uA} 660 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l9 lab=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=PB}
+C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=PBF}
 C {lab_pin.sym} 1220 -30 0 1 {name=l11 lab=SL}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=VDDA}
 T {load, 8 x 5 uA, low vdsat for ss_cold headroom} 1260 -10 0 0 0.2 0.2 {}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 1800 30 0 0 {name=l14 lab=SL}
 T {load degeneration, 150 mV} 1860 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=M4 l=1u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=D1}
-C {lab_pin.sym} -20 240 0 0 {name=l16 lab=PE}
+C {lab_pin.sym} -20 240 0 0 {name=l16 lab=PEF}
 C {lab_pin.sym} 20 210 0 1 {name=l17 lab=SE}
 C {lab_pin.sym} 20 240 0 1 {name=l18 lab=VDDA}
 T {extra source into M1 drain, 28 x 5 uA} 60 230 0 0 0.2 0.2 {}
@@ -57,10 +57,10 @@ C {sg13g2_pr/rhigh.sym} 0 480 0 0 {name=RF w=1u l=73u model=rhigh body=VSSA spic
 C {lab_pin.sym} 0 450 0 0 {name=l29 lab=OUT}
 C {lab_pin.sym} 0 510 0 0 {name=l30 lab=IN}
 T {feedback resistor, 100 kOhm} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 480 0 0 {name=CF model=cap_cmim w=6.5u l=6.5u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 600 480 0 0 {name=CF model=cap_cmim w=4.5u l=4.5u spiceprefix=X m=1}
 C {lab_pin.sym} 600 450 0 0 {name=l31 lab=OUT}
 C {lab_pin.sym} 600 510 0 0 {name=l32 lab=IN}
-T {feedback capacitor, sets damping} 660 470 0 0 0.2 0.2 {}
+T {feedback capacitor, 31 fF, about 76 deg of loop margin at 0.5 and 5 pF} 660 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MB1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l33 lab=IBPRE}
 C {lab_pin.sym} 1180 480 0 0 {name=l34 lab=IBPRE}
@@ -135,3 +135,36 @@ C {lab_pin.sym} 600 1470 0 0 {name=l78 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 1200 1440 0 0 {name=CVC model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1200 1410 0 0 {name=l79 lab=VC}
 C {lab_pin.sym} 1200 1470 0 0 {name=l80 lab=VSSA}
+C {sg13g2_pr/rhigh.sym} 1800 1440 0 0 {name=RFPE w=0.5u l=200u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1410 0 0 {name=l81 lab=PE}
+C {lab_pin.sym} 1800 1470 0 0 {name=l82 lab=PEF}
+T {M4 gate filter, 0.5 MOhm} 1860 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1680 0 0 {name=CFPE model=cap_cmim w=25u l=25u spiceprefix=X m=1}
+C {lab_pin.sym} 0 1650 0 0 {name=l83 lab=PEF}
+C {lab_pin.sym} 0 1710 0 0 {name=l84 lab=VDDA}
+T {0.3 MHz corner with RFPE. M4 mirrors the 5 uA bias branch 27 to 1 into D1, so the branch noise must stay below the shaper band} 60 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 1680 0 0 {name=RFPB w=0.5u l=200u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1650 0 0 {name=l85 lab=PB}
+C {lab_pin.sym} 600 1710 0 0 {name=l86 lab=PBF}
+T {M3 gate filter, 0.5 MOhm} 660 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1680 0 0 {name=CFPB model=cap_cmim w=25u l=25u spiceprefix=X m=1}
+C {lab_pin.sym} 1200 1650 0 0 {name=l87 lab=PBF}
+C {lab_pin.sym} 1200 1710 0 0 {name=l88 lab=VDDA}
+T {M3 gate decoupling, 0.3 MHz with RFPB} 1260 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 1680 0 0 {name=RFVC w=0.5u l=200u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1650 0 0 {name=l89 lab=VC}
+C {lab_pin.sym} 1800 1710 0 0 {name=l90 lab=VCF}
+T {cascode gate filter, 0.5 MOhm} 1860 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1920 0 0 {name=CFVC model=cap_cmim w=25u l=25u spiceprefix=X m=1}
+C {lab_pin.sym} 0 1890 0 0 {name=l91 lab=VCF}
+C {lab_pin.sym} 0 1950 0 0 {name=l92 lab=VSSA}
+T {cascode gate decoupling. D1 is not a stiff node, so noise on VC turns into current at X} 60 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1920 0 0 {name=CPEF model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 1890 0 0 {name=l93 lab=PEF}
+C {lab_pin.sym} 600 1950 0 0 {name=l94 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1200 1920 0 0 {name=CPBF model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 1890 0 0 {name=l95 lab=PBF}
+C {lab_pin.sym} 1200 1950 0 0 {name=l96 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 1920 0 0 {name=CVCF model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1800 1890 0 0 {name=l97 lab=VCF}
+C {lab_pin.sym} 1800 1950 0 0 {name=l98 lab=VSSA}

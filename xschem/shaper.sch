@@ -69,10 +69,10 @@ C {lab_pin.sym} 1780 480 0 0 {name=l34 lab=VBL}
 C {lab_pin.sym} 1820 510 0 1 {name=l35 lab=S2B}
 C {lab_pin.sym} 1820 480 0 1 {name=l36 lab=VSSA}
 T {feedback pair reference side} 1860 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 720 0 0 {name=RS2 w=0.5u l=68u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 720 0 0 {name=RS2 w=0.5u l=74u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 690 0 0 {name=l37 lab=S2A}
 C {lab_pin.sym} 0 750 0 0 {name=l38 lab=S2B}
-T {feedback pair degeneration} 60 710 0 0 0.2 0.2 {}
+T {feedback pair degeneration, RS2/RS1 about 3.6} 60 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MT2A l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 690 0 1 {name=l39 lab=S2A}
 C {lab_pin.sym} 580 720 0 0 {name=l40 lab=NBIAS}
@@ -117,10 +117,10 @@ C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RI w=0.5u l=47u model=rppd body=VSSA spi
 C {lab_pin.sym} 0 1170 0 0 {name=l65 lab=OD}
 C {lab_pin.sym} 0 1230 0 0 {name=l66 lab=OUT}
 T {integration resistor} 60 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CI model=cap_cmim w=11.5u l=11.5u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CI model=cap_cmim w=13u l=13u spiceprefix=X m=1}
 C {lab_pin.sym} 600 1170 0 0 {name=l67 lab=OUT}
 C {lab_pin.sym} 600 1230 0 0 {name=l68 lab=VSSA}
-T {integration capacitor} 660 1190 0 0 0.2 0.2 {}
+T {integration capacitor, 256 fF, peaking with booster C2} 660 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CA model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l69 lab=A}
 C {lab_pin.sym} 1200 1230 0 0 {name=l70 lab=VSSA}

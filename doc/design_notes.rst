@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each note below is a failure we met while building the first transistor cut,
+with what caused it and how it was fixed. Figures are from the schematic
+netlists, run with ``signoff sim signoff/ketfe.toml BENCH --corner C`` unless a
+note says otherwise.
+
+Preamplifier
+------------
+
+- M1 sat in triode at first. The cascode gate was only 0.42 V, so M1's drain
+  was at 0.076 V. The gate diode MB7 was made 0.3u/1u, which puts the cascode
+  gate at 0.60 V and M1's drain at 0.23 V.
+- The preamplifier was slow because the follower's gate capacitance and a
+  15 kOhm booster input resistor loaded the high-impedance node. The follower
+  became 10u/2u at 20 uA and R1 was raised to 20 kOhm.
+
+Booster
+-------
+
+- With no current in R1 the output rests at the input device's own Vgs, about
+  0.27 V, which leaves no room for the falling signal. A small sink (MK) pulls
+  about 2 uA from the summing node through R2 and lifts the rest level to 0.6
+  to 0.7 V.
+- The PMOS cascode had only 48.8 mV of saturation margin at ss_cold with
+  100 nA and went into triode at ss_hot without leakage. The cascode was made
+  twice as wide and its gate diode wider, and MK was reduced to lower the rest
+  level. This left the preamplifier's extra-source bias branch (MB4) at 0 mV
+  margin at ss_hot, which a smaller degeneration (350 to 280 mV) cured.
+
+Shaper
+------
+
+- A DC-blocked input that only drives a gate cannot feed an inverting
+  resistor-feedback stage, and a feedback resistor returned to VBL makes VBL
+  move with the signal. The gain stage is a differential-difference amplifier
+  with two degenerated NMOS pairs instead (A against VBL, output against VBL),
+  whose gain is the ratio of the degeneration resistors and which draws no
+  signal current from VBL.
+- The first output device (13.3u/1u) loaded the first-stage node, so the loop
+  crossed at 26 MHz with 49 degrees and the output undershot. At 6.7u/0.5u it
+  crosses at 48 MHz with 54 degrees.
+- Peaking came out at 35.7 ns. C2 was reduced from 87 to about 45 fF and the
+  output RC from 14 to 5 ns, which gives 23.4 ns at tt. The booster now carries
+  more of the integration than the plan's two equal 14 ns poles.
+
+Charge injector
+---------------
+
+- The reference amplifier's first version left REF 3.1 mV above VINJREF, so
+  every code was 1.5% high. M6 and M8 sat at the gate-line voltage while their
+  reference devices did not, and the weak-inversion mirrors have an Early
+  voltage near 3 V. Longer mirrors did not help. Sizing M7 and M8 at the DAC
+  unit's current density puts P7 near the gate line, and the offset is now
+  0.5 mV at tt and 1.0 mV at ss_hot.
+- A five-transistor OTA cannot reach the 0.6 to 0.8 V gate drive that a pass
+  device needs at a 0.2 V common mode, so the reference loop uses a
+  symmetrical OTA that drives the reference gate line directly.
+- DAC units of 0.5/2 um gave a 0.076 fC step under mismatch and 0.5/8 um gave
+  0.049 fC, but the 12 pF gate line of the longer units slewed at the
+  amplifier's 2 uA and REF was still 29% low 1 us after wake-up. The units are
+  0.5/4 um as a compromise. The step between codes 127 and 128 can still pass
+  0.05 fC in single samples (0.040 to 0.058 fC over six samples at tt), which
+  the step row, judged without mismatch, does not show.
+- Integrating the ammeter current after the run gave -0.013 fC at code 0 and
+  moved with the time step. The inject bench now copies the ammeter current
+  onto a 100 fF bench capacitor with a current-controlled source, which gives
+  the same charge at 5 ns and 1 ns steps.
+
+Benches and sequencer
+---------------------
+
+- The first calibration pulses held 0.9 fC, not 1 fC, because a 2 ns pulse
+  with 0.2 ns edges is only 1.8 ns long at full height. Every bench now scales
+  its pulses from i1fc, 1 fC over 1.8 ns.
+- The threshold follower of the burst bench first followed every pulse larger
+  than the 1 fC calibration one, so the threshold crept up during the scan and
+  half of each burst was lost (4 errors at tt). It now stops following at
+  800 ns, before the first injection.
+- ngspice's d_cosim cannot start Icarus a second time in one deck: a second
+  transient reports zero co-simulator ports. The burst bench therefore takes
+  its threshold from a calibration pulse inside the one transient.
+- d_cosim connects a vector port most significant bit first, so the node list
+  of the sequencer instance is written from the top bit down.
+- The loops of the preamplifier, the booster and the shaper close inside their
+  cells, where a plain deck cannot place a series probe. The loop bench is a
+  command that breaks each loop at the gate of the device that closes it in a
+  copy of the cell netlist and runs both injections there.
