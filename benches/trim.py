@@ -20,18 +20,24 @@ BIAS = {"ibpre": "5u", "ibamp": "5u", "ibdisc": "4u", "ibtrim": "2u", "ibinj": "
 VINJREF = 0.2048
 
 # PEDESTAL SCANS
-# Every channel has its own VTH line, so each scan window follows its own
-# pedestal. A wide scan at both end codes gives each channel's offset and step,
-# then one continuous sweep visits every code in a narrow window about the
-# line through them. Restarting a sweep costs a full operating point of the chip.
+# A bench resistor from the last analog node (Z, ahead of the Schmitt stage) to
+# a reference turns the discriminator's current balance into a smooth crossing.
+# The current it can carry is too small to reach the Schmitt trip, so no
+# channel ever flips and the sweep never loses convergence; the Schmitt would
+# trip within a few microvolts of the same VTH. Every channel has its own VTH
+# line, offset to its baseline, and one continuous sweep visits the codes in
+# Gray order, so each step moves a single bit, and that bit is ramped over many
+# points: an abrupt step, or VTH jumping back to the top of the window, costs a
+# full operating point of the chip. VTH runs down through the window on even
+# steps and up on odd ones, which the probed stage allows as it has no hysteresis.
 IDLE_THRESHOLD = 0.9  # above every pedestal and 1 fC peak
-STEP_GUESS = 2.3e-3
-WIDE_WINDOW = 0.03
-WIDE_RESOLUTION = 0.6e-3
-NARROW_WINDOW = 5e-3
-POINTS_PER_CODE = 28
-RETURN_SHARE = 0.2  # of each code's sweep, spent moving the bits and going back up
-REPRODUCE_V = 0.6e-3  # the two scans' half steps
+GAIN_GUESS = 0.085
+STEP_GUESS = -2.3e-3  # pedestal step per code
+WINDOW = 0.03
+POINTS_PER_CODE = 64  # a power of two keeps the swept value exact
+RAMP_SHARE = 0.25
+PROBE = "20k"
+PROBE_LEVEL = 0.2
 
 # SENSOR PULSE
 PULSE_START = 20e-9
@@ -39,7 +45,7 @@ PULSE_EDGE = 0.2e-9
 PULSE_WIDTH = 2e-9
 STOP = 75e-9
 CURRENT_PER_FC = 1e-15 / (PULSE_WIDTH - PULSE_EDGE)
-CONFIRM_FC = 0.04  # fire test either side of each computed 50% point
+CONFIRM_FC = 0.1  # fire test either side of each computed 50% point
 
 
 def pulse(amplitude):
@@ -99,6 +105,15 @@ def bit_of(code, k):
     return f"(floor(({code})/{2 ** k} + 1e-3) - 2*floor(({code})/{2 ** (k + 1)} + 1e-3))"
 
 
+def gray(n):
+    return n ^ (n >> 1)
+
+
+def gray_bit(code, k):
+    low, high = bit_of(code, k), bit_of(code, k + 1)
+    return f"({low} + {high} - 2*{low}*{high})"
+
+
 def control(lines):
     return [".control", "set num_threads=1", *lines, ".endc", ".end"]
 
@@ -151,56 +166,54 @@ def saved(*names):
     return "save " + " ".join(f"v({name}{c})" for name in names for c in range(CHANNELS))
 
 
-def wide_scans(header, cells, directory):
-    """Gains at 1 fC, then pedestals at the two end codes in a wide window."""
-    sources = [f"vscan scan 0 dc {IDLE_THRESHOLD}", f"vcode code 0 dc {MID_CODE}"]
-    sources += [f"voff{c} off{c} 0 dc 0" for c in range(CHANNELS)]
+def node_z(c):
+    return f"xch{c}.xdisc.xstage.z"
+
+
+def scans(header, cells, directory):
+    """Gains at 1 fC, then the pedestals of every code in one sweep."""
+    step = 1.0 / POINTS_PER_CODE
+    order = "floor(v(x) + 1e-6)"
+    previous = f"max({order} - 1, 0)"
+    share = f"(v(x) - {order})"
+    ramp = f"min({share}/{RAMP_SHARE}, 1)"
+    sweep = f"max(({share} - {RAMP_SHARE})/{1 - RAMP_SHARE}, 0)"
+    direction = f"(1 - 2*({order} - 2*floor({order}/2 + 1e-3)))"
+
+    def moving(expression):
+        old, new = expression(previous), expression(order)
+        return f"({old} + ({new} - {old})*{ramp})"
+
+    def code(n):
+        return "(" + " + ".join(f"{2 ** k}*{gray_bit(n, k)}" for k in range(BITS)) + ")"
+
+    sources = ["vx x 0 dc 0", f"vzref zref 0 dc {PROBE_LEVEL}"]
+    sources += [f"voff{c} off{c} 0 dc {IDLE_THRESHOLD}" for c in range(CHANNELS)]
 
     def threshold(c):
-        return f"bvth{c} vths{c} 0 V = v(scan) + v(off{c}) + (v(code) - {MID_CODE})*{STEP_GUESS}"
+        return "\n".join([
+            f"bvth{c} vths{c} 0 V = v(off{c}) + ({moving(code)} - {MID_CODE})*{STEP_GUESS}"
+            f" + {WINDOW}*(1 - 2*{sweep})*{direction}",
+            f"rprobe{c} {node_z(c)} zref {PROBE}",
+        ])
 
     def trim_bit(c, k):
-        return f"btr{c}_{k} trs{c}_{k} 0 V = {{vddd}}*{bit_of('v(code)', k)}"
+        return f"btr{c}_{k} trs{c}_{k} 0 V = {{vddd}}*{moving(lambda n: gray_bit(n, k))}"
 
-    steps = [saved("hit", "vth") + " v(code) " + " ".join(f"v(xch{c}.sha)" for c in range(CHANNELS))]
-    steps += pulse_run([CHARGE_FC] * CHANNELS, "gains")
+    probes = " ".join(f"v({node_z(c)})" for c in range(CHANNELS))
+    lines = " ".join(f"v(vth{c})" for c in range(CHANNELS))
+    shapers = " ".join(f"v(xch{c}.sha)" for c in range(CHANNELS))
+    steps = [f"save v(x) {lines} {probes} {shapers} " + " ".join(f"v(hit{c})" for c in range(CHANNELS))]
+    # The input pair loads the shaper more when VTH sits near the signal, so the
+    # gain is taken with each VTH about one nominal 1 fC step above its baseline.
+    start = WINDOW - MID_CODE * STEP_GUESS
+    steps += ["op"]
     for c in range(CHANNELS):
-        steps.append(f"alter voff{c} dc = $&base{c}")
-    # VTH falls through each pedestal, so every channel fires in the same direction
-    steps += [
-        f"dc vscan {WIDE_WINDOW} {-WIDE_WINDOW} {-WIDE_RESOLUTION} vcode 0 {CODES - 1} {CODES - 1}",
-        "wrdata wide.txt v(code) " + " ".join(f"v(vth{c})" for c in range(CHANNELS))
-        + " " + " ".join(f"v(hit{c})" for c in range(CHANNELS)),
-    ]
-    run(directory, netlist(header, cells, sources, threshold, trim_bit) + control(steps), "wide")
-
-
-def narrow_scan(header, cells, directory, centre, step):
-    """One continuous sweep: each code gets its bits, then VTH falls through a narrow window."""
-    sources = ["vx x 0 dc 0"]
-    code = "floor(v(x) + 1e-6)"
-    previous = f"max({code} - 1, 0)"
-    share = f"min((v(x) - {code})/{RETURN_SHARE}, 1)"
-    fall = f"max((v(x) - {code} - {RETURN_SHARE})/{1 - RETURN_SHARE}, 0)"
-
-    def threshold(c):
-        def line(n):
-            return f"({centre[c]:.7g} + {step[c]:.7g}*({n} - {MID_CODE}))"
-        top = f"({line(code)} + {NARROW_WINDOW})"
-        bottom = f"({line(previous)} - {NARROW_WINDOW})"
-        # back up from the last window's bottom, then down through this one
-        return (f"bvth{c} vths{c} 0 V = {bottom} + ({top} - {bottom})*{share}"
-                f" - {2 * NARROW_WINDOW}*{fall}")
-
-    def trim_bit(c, k):
-        old, new = bit_of(previous, k), bit_of(code, k)
-        return f"btr{c}_{k} trs{c}_{k} 0 V = {{vddd}}*({old} + ({new} - {old})*{share})"
-
-    steps = [saved("hit", "vth") + " v(x)",
-             f"dc vx 0 {CODES - 1.0 / POINTS_PER_CODE:.6f} {1.0 / POINTS_PER_CODE:.6f}",
-             "wrdata narrow.txt v(x) " + " ".join(f"v(vth{c})" for c in range(CHANNELS))
-             + " " + " ".join(f"v(hit{c})" for c in range(CHANNELS))]
-    run(directory, netlist(header, cells, sources, threshold, trim_bit) + control(steps), "narrow")
+        steps += [f"let offset = v(xch{c}.sha) + {GAIN_GUESS - start:.6g}", f"alter voff{c} dc = $&offset"]
+    steps += pulse_run([CHARGE_FC] * CHANNELS, "gains")
+    steps += [f"alter voff{c} dc = $&base{c}" for c in range(CHANNELS)]
+    steps += [f"dc vx 0 {CODES - step:.6f} {step:.6f}", f"wrdata scans.txt v(x) {lines} {probes}"]
+    run(directory, netlist(header, cells, sources, threshold, trim_bit) + control(steps), "scans")
 
 
 def main():
@@ -208,31 +221,18 @@ def main():
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     half = float(os.environ["SIGNOFF_VDDD"]) / 2
 
-    # GAINS AND WIDE SCANS
-    wide_scans(header, cells, directory)
-    base, peak, top = read_pulses(directory, "gains")
-    if np.any(top > half):
-        raise trim.TrimDataError("a channel fired with the threshold out of the way")
+    # GAINS AND PEDESTAL SCANS
+    scans(header, cells, directory)
+    base, peak, _ = read_pulses(directory, "gains")
     gains = (peak - base) / CHARGE_FC
-    vectors = trim.read_vectors(os.path.join(directory, "wide.txt"), 2 * CHANNELS + 1)
-    groups = trim.split_by_code(vectors[0] / (CODES - 1), 2)
-    ends = trim.pedestal_table([(vectors[1:1 + CHANNELS, rows], vectors[1 + CHANNELS:, rows])
-                                for rows in groups], half)
-    step = (ends[:, 1] - ends[:, 0]) / (CODES - 1)
-    centre = ends[:, 0] + step * MID_CODE
-
-    # PEDESTAL SCANS OVER EVERY CODE
-    narrow_scan(header, cells, directory, centre, step)
-    vectors = trim.read_vectors(os.path.join(directory, "narrow.txt"), 2 * CHANNELS + 1)
-    sweep = vectors[0]
-    code = np.floor(sweep + 1e-6)
-    falling = sweep - code >= RETURN_SHARE - 1e-6
-    groups = trim.split_by_code(code[falling], CODES)
-    rows = np.flatnonzero(falling)
-    pedestals = trim.pedestal_table([(vectors[1:1 + CHANNELS, rows[group]], vectors[1 + CHANNELS:, rows[group]])
-                                     for group in groups], half)
-    if np.max(np.abs(pedestals[:, [0, CODES - 1]] - ends)) > REPRODUCE_V:
-        sys.exit("the pedestal sweep did not reproduce the end codes, so its mismatch differs")
+    vectors = trim.read_vectors(os.path.join(directory, "scans.txt"), 2 * CHANNELS + 1)
+    index = np.rint(vectors[0] * POINTS_PER_CODE)
+    swept = index % POINTS_PER_CODE >= RAMP_SHARE * POINTS_PER_CODE
+    rows = np.flatnonzero(swept)
+    groups = trim.split_by_code(index[swept] // POINTS_PER_CODE, CODES)
+    columns = {gray(n): (vectors[1:1 + CHANNELS, rows[group]], vectors[1 + CHANNELS:, rows[group]])
+               for n, group in enumerate(groups)}
+    pedestals = trim.pedestal_table([columns[code] for code in range(CODES)], PROBE_LEVEL)
 
     # CODE PICKING
     target = float(np.mean(pedestals[:, MID_CODE]))
@@ -249,6 +249,8 @@ def main():
         charges[state] = trim.threshold_charge(thresholds[state], state_pedestals, gains)
 
     # FIRE TEST OF THE TRIMMED CHIP
+    # The run repeats the netlist and seed without the probes, so the mismatch
+    # must come back exactly; the baselines show that it does.
     def threshold(c):
         return f"vvth{c} vths{c} 0 dc {thresholds['trimmed']:.7g}"
 

@@ -16,6 +16,32 @@ Preamplifier
   15 kOhm booster input resistor loaded the high-impedance node. The follower
   became 10u/2u at 20 uA and R1 was raised to 20 kOhm.
 
+- The first cut gave 1303 e ENC at tt against 900 e. A breakdown of the
+  integrated noise spectra showed the preamplifier's bias at about 1150 e,
+  ahead of M1 (446 e). M4 sources 136 uA into M1's drain as a 27 to 1 mirror
+  of its 5 uA branch, and its gate had only a wire load, so the noise of MB1,
+  MB4, MB5 and RB5 reached D1 multiplied by 27. The cascode gate VC had no
+  decoupling either. Each of the gates of M2, M3 and M4 now has an RC filter
+  (rhigh of about 0.5 MOhm and a 25 x 25 um cap_cmim, 0.3 MHz), and so do the
+  booster's NBIAS and load gate. ENC is 598 e at tt and 674 e at ss_hot in the
+  run named in the README. M1 (427 e) and Rf (225 e) now lead, as planned.
+- Decoupling the bias gates lowered the gain from 87.8 to 77 mV/fC and the
+  peaking from 23.5 to 21.5 ns at tt, because the first cut's response had
+  leaned on signal coupled onto the bias gates through Cgd. The preamplifier
+  also became overdamped (89 degrees at 5 pF). Cf was lowered from 64 to 31 fF
+  (76 degrees at both input capacitances), C2 and the shaper's output capacitor
+  were raised to re-centre peaking, and RS2 to re-centre the gain.
+- ngspice's per-generator noise summary (the fourth argument of ``noise``) is
+  wrong for some OSDI instances: the shaper's RI read 702 e where its spectrum
+  integrates to 8 e. Breakdowns are taken by integrating the noise1 spectra,
+  whose sum of squares equals the total.
+- The least saturation margin of the front end at ss_cold, 1.14 V and 100 nA
+  is 62.4 mV, in the booster's PMOS load source (``signoff sim
+  signoff/ketfe.toml oppoint --corner ss_cold --at ileak=100n``). The same
+  bench gives 70.1 mV at tt, 53.6 mV at ss_hot (MB4 of the preamplifier) and
+  53.1 mV at ff_cold (the booster's input device), so the 50 mV budget of the
+  plan holds at every corner, narrowly.
+
 Booster
 -------
 
