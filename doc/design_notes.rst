@@ -71,6 +71,60 @@ Shaper
   output RC from 14 to 5 ns, which gives 23.4 ns at tt. The booster now carries
   more of the integration than the plan's two equal 14 ns poles.
 
+- The shaper baselines spread by 21 to 30 mV rms over the corners under
+  mismatch (16 to 128-channel operating points with the kit's mismatch
+  models). With mismatch switched on one group at a time, the PMOS mirror
+  MPL/MPR gave 14.6 mV once the tails were enlarged, and its current error
+  appears across the feedback pair's degeneration (about 116 kOhm). Longer
+  mirror devices put their pole inside the shaper loop and cut the margin at
+  ff_cold to 30 to 43 degrees, so the mirror was degenerated instead (rppd
+  RPL/RPR, 0.1 V). RS2 was halved with RS1 to match, the tails became stacks
+  of the diode's own finger (16 times the area), the pairs were enlarged, the
+  baseline divider moved from rhigh to rppd (VBL spread 3.4 to 0.5 mV), and CC
+  was doubled to hold the loop near 50 MHz. The spread is now 6.0 mV at tt,
+  5.9 mV at ss_hot and ff_cold and 7.8 mV at ss_cold (128 samples a corner).
+  The margins this leaves are thin: 46.5 degrees in the shaper loop at
+  ff_cold and 29.4 ns peaking at ss_hot.
+- Halving RS2 raised the shaper loop's unity-gain frequency to about 80 MHz,
+  and a smaller RS1 pushed the ss_cold gain to 112.7 mV/fC, because 1/gm is a
+  larger share of the input degeneration when gm is highest. A larger CC and
+  RS1 of 8.8 um with CI of 11.5 um brought both back.
+- Four-high tail stacks left MT2B only 38.8 mV of saturation margin at
+  ss_cold. A wider feedback pair (10u/0.8u) lowers its Vgs and gives 58.7 mV.
+
+Discriminator
+-------------
+
+- A mirror-load first stage feeding a Schmitt trigger was too slow. Its output
+  node carried about 19 fF and integrated from the rail, so the
+  discriminator's own walk was 2.45 ns at tt. It was replaced by a decision
+  stage with NMOS diode loads and cross-coupled devices at 0.6 of the diode
+  size (gain without latching), followed by a mirror output buffer, with
+  lengths of 0.2 to 0.3 um and keep-alive currents so that the idle side does
+  not fall to 0 V. The walk between 19 mV and 800 mV of overdrive is now
+  1.4 to 1.9 ns over the corners (disc bench).
+- Hysteresis from cross-coupling above the diode size (1.2 to 1.5 times)
+  pushed the delay to 5 to 12 ns. The hysteresis was moved into a Schmitt
+  trigger after the buffer that only lowers the release trip point.
+- An rhigh resistor across the mirror, meant to linearise it, added so much
+  capacitance that the stage slowed down, and was removed.
+- The trim LSB is lowest at ss_cold (1.85 mV), not at ff_cold (1.99 mV) as
+  the plan assumed, so ss_cold sets the trim range.
+- The trim bench first spent most of its time in operating points: nested
+  sweeps and abrupt bit steps each cost a full operating point of the 16
+  channels (10 to 30 s), and every HIT transition about 2 s. The bench now
+  reads the decision stage's output through a 20 kOhm bench resistor, which
+  turns the trip into a smooth crossing without flipping HIT, and visits the
+  codes in one sweep in Gray order with ramped bits.
+- At tt the trim bench gives 0.0597 fC rms after trim against 0.05 fC. The
+  16 shaper baselines spread by about 21 mV rms, against the 8 mV of offset
+  that the plan budgeted, so one channel stays 17 mV off even at the end
+  code. Without it the trimmed spread is about 0.015 fC. The spread comes from
+  the shaper's differential-difference amplifier: mismatch of its mirror,
+  both tail pairs and the signal pair appears across the 200 kOhm
+  degeneration resistor, each part giving 8 to 12 mV (16-channel operating
+  point with the kit's mismatch models, one group enlarged at a time).
+
 Charge injector
 ---------------
 

@@ -35,7 +35,8 @@ bench or run that shows it.
      - One degenerated PMOS load, M1 of moderate length and a long-channel
        follower in weak inversion, budgeted node by node at ss_cold.
      - oppoint bench (least saturation margin of every front-end transistor)
-       run at ss_cold with 100 nA; hit row at ss_cold
+       run at ss_cold with 100 nA: 62.4 mV in the booster's load source,
+       53.1 to 70.1 mV at the other corners; hit row at ss_cold
    * - R3
      - A one-sided trim DAC at mid code moves the trip point by about 0.38 fC,
        so with the threshold set from the baseline a 1.25 fC pulse never fires
@@ -59,8 +60,10 @@ bench or run that shows it.
      - breaks gain at ss_hot
      - The booster drives the shaper's DC block into a high-impedance node, so
        only R1 and R2 load it.
-     - loop bench prints the booster's loop gain beside its phase margin; gain
-       row at ss_hot
+     - loop bench prints the booster's loop gain beside its phase margin. It is
+       9.3 at ss_hot, short of the 10 budgeted, and 10.5 to 13.0 elsewhere;
+       the gain row still holds at ss_hot (about 74 mV/fC), so this stays a
+       margin item for the next front-end pass
    * - R6
      - HIT sampled at one clock edge misses pulses that start after or end
        before it, which biases the 50% point and can lose a short 2 fC pulse
@@ -77,16 +80,20 @@ bench or run that shows it.
      - no margin on walk
      - Peaking is centred near 23 ns and the discriminator is held to 2.5 ns
        between 19 mV and 800 mV of overdrive.
-     - walk bench at every corner; disc bench prints the discriminator's own
-       walk
+     - walk bench at every corner (worst 12.0 ns at ss_hot); disc bench
+       prints the discriminator's own walk (1.4 to 1.9 ns)
    * - R8
      - The trim LSB is the DAC's current step over the pair's gm, which is
        highest at ff_cold, so 31 codes can cover less than plus or minus
        3.5 sigma of the offset there.
      - degrades margin
-     - LSB of at least 1.9 mV at ff_cold and about 2.3 mV at tt.
+     - LSB of at least 1.9 mV at ff_cold and about 2.3 mV at tt. The built DAC
+       gives 2.32 mV at tt and 1.99 mV at ff_cold, but 1.85 mV at ss_cold,
+       which now sets the range.
      - trim bench at every corner prints the trim range and the count of
-       channels left untrimmable
+       channels left untrimmable. The first cut leaves channels untrimmable,
+       because the shaper baselines spread by about 21 mV rms, far beyond the
+       8 mV that the range was sized for; the row is pending
    * - R9
      - Releasing STROBE at full scale injects about 10 fC of the wrong
        polarity. A twice-differentiating chain turns it into a positive lobe

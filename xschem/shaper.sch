@@ -9,142 +9,252 @@ C {opin.sym} -400 -180 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=NBIAS}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=VSSA}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RV1 w=0.5u l=101u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RV1 w=0.5u l=529u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VBL}
-T {baseline divider} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=RV2 w=0.5u l=101u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {baseline divider, rppd for matching} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RV2 w=0.5u l=529u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l3 lab=VBL}
 C {lab_pin.sym} 600 30 0 0 {name=l4 lab=VSSA}
-T {baseline divider} 660 -10 0 0 0.2 0.2 {}
+T {baseline divider, rppd for matching} 660 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CV model=cap_cmim w=18u l=18u spiceprefix=X m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l5 lab=VBL}
 C {lab_pin.sym} 1200 30 0 0 {name=l6 lab=VSSA}
 T {baseline decoupling} 1260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CDC model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CDC model=cap_cmim w=30u l=30u spiceprefix=X m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l7 lab=A}
 C {lab_pin.sym} 1800 30 0 0 {name=l8 lab=IN}
-T {DC block} 1860 -10 0 0 0.2 0.2 {}
+T {DC block, large against the MA gate load} 1860 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 240 0 0 {name=RB w=0.5u l=270u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 210 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 0 270 0 0 {name=l10 lab=VBL}
 T {DC block bias, above 0.5 us at bcs} 60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MA l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MA l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 210 0 1 {name=l11 lab=L}
 C {lab_pin.sym} 580 240 0 0 {name=l12 lab=A}
 C {lab_pin.sym} 620 270 0 1 {name=l13 lab=S1A}
 C {lab_pin.sym} 620 240 0 1 {name=l14 lab=VSSA}
-T {signal pair} 660 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MR1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal pair, 40 um2 for offset} 660 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MR1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 1 {name=l15 lab=R}
 C {lab_pin.sym} 1180 240 0 0 {name=l16 lab=VBL}
 C {lab_pin.sym} 1220 270 0 1 {name=l17 lab=S1B}
 C {lab_pin.sym} 1220 240 0 1 {name=l18 lab=VSSA}
 T {signal pair reference side} 1260 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 240 0 0 {name=RS1 w=0.5u l=20.5u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 240 0 0 {name=RS1 w=0.5u l=8.8u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 210 0 0 {name=l19 lab=S1A}
 C {lab_pin.sym} 1800 270 0 0 {name=l20 lab=S1B}
 T {signal pair degeneration, sets gain with RS2} 1860 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MT1A l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MT1A l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l21 lab=S1A}
 C {lab_pin.sym} -20 480 0 0 {name=l22 lab=NBIAS}
-C {lab_pin.sym} 20 510 0 1 {name=l23 lab=VSSA}
+C {lab_pin.sym} 20 510 0 1 {name=l23 lab=T1A1}
 C {lab_pin.sym} 20 480 0 1 {name=l24 lab=VSSA}
-T {tail} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=MT1B l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 450 0 1 {name=l25 lab=S1B}
+T {tail, 4 x 16 diode fingers in series-parallel, diode current at 16x area} 60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=MT1A2 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 450 0 1 {name=l25 lab=T1A1}
 C {lab_pin.sym} 580 480 0 0 {name=l26 lab=NBIAS}
-C {lab_pin.sym} 620 510 0 1 {name=l27 lab=VSSA}
+C {lab_pin.sym} 620 510 0 1 {name=l27 lab=T1A2}
 C {lab_pin.sym} 620 480 0 1 {name=l28 lab=VSSA}
-T {tail} 660 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MF l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 450 0 1 {name=l29 lab=L}
-C {lab_pin.sym} 1180 480 0 0 {name=l30 lab=OD}
-C {lab_pin.sym} 1220 510 0 1 {name=l31 lab=S2A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MT1A3 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 1 {name=l29 lab=T1A2}
+C {lab_pin.sym} 1180 480 0 0 {name=l30 lab=NBIAS}
+C {lab_pin.sym} 1220 510 0 1 {name=l31 lab=T1A3}
 C {lab_pin.sym} 1220 480 0 1 {name=l32 lab=VSSA}
-T {feedback pair} 1260 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=MR2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 450 0 1 {name=l33 lab=R}
-C {lab_pin.sym} 1780 480 0 0 {name=l34 lab=VBL}
-C {lab_pin.sym} 1820 510 0 1 {name=l35 lab=S2B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=MT1A4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 450 0 1 {name=l33 lab=T1A3}
+C {lab_pin.sym} 1780 480 0 0 {name=l34 lab=NBIAS}
+C {lab_pin.sym} 1820 510 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 1820 480 0 1 {name=l36 lab=VSSA}
-T {feedback pair reference side} 1860 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 720 0 0 {name=RS2 w=0.5u l=74u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 690 0 0 {name=l37 lab=S2A}
-C {lab_pin.sym} 0 750 0 0 {name=l38 lab=S2B}
-T {feedback pair degeneration, RS2/RS1 about 3.6} 60 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MT2A l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 690 0 1 {name=l39 lab=S2A}
-C {lab_pin.sym} 580 720 0 0 {name=l40 lab=NBIAS}
-C {lab_pin.sym} 620 750 0 1 {name=l41 lab=VSSA}
-C {lab_pin.sym} 620 720 0 1 {name=l42 lab=VSSA}
-T {tail} 660 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MT2B l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 690 0 1 {name=l43 lab=S2B}
-C {lab_pin.sym} 1180 720 0 0 {name=l44 lab=NBIAS}
-C {lab_pin.sym} 1220 750 0 1 {name=l45 lab=VSSA}
-C {lab_pin.sym} 1220 720 0 1 {name=l46 lab=VSSA}
-T {tail} 1260 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 720 0 0 {name=MPL l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 750 0 1 {name=l47 lab=L}
-C {lab_pin.sym} 1780 720 0 0 {name=l48 lab=L}
-C {lab_pin.sym} 1820 690 0 1 {name=l49 lab=VDDA}
-C {lab_pin.sym} 1820 720 0 1 {name=l50 lab=VDDA}
-T {mirror diode} 1860 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPR l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 1 {name=l51 lab=R}
-C {lab_pin.sym} -20 960 0 0 {name=l52 lab=L}
-C {lab_pin.sym} 20 930 0 1 {name=l53 lab=VDDA}
-C {lab_pin.sym} 20 960 0 1 {name=l54 lab=VDDA}
-T {mirror output} 60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 960 0 0 {name=MO l=0.5u w=6.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 990 0 1 {name=l55 lab=OD}
-C {lab_pin.sym} 580 960 0 0 {name=l56 lab=R}
-C {lab_pin.sym} 620 930 0 1 {name=l57 lab=VDDA}
-C {lab_pin.sym} 620 960 0 1 {name=l58 lab=VDDA}
-T {output stage} 660 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MT3 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l59 lab=OD}
-C {lab_pin.sym} 1180 960 0 0 {name=l60 lab=NBIAS}
-C {lab_pin.sym} 1220 990 0 1 {name=l61 lab=VSSA}
-C {lab_pin.sym} 1220 960 0 1 {name=l62 lab=VSSA}
-T {output sink, 10 uA} 1260 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 960 0 0 {name=CC model=cap_cmim w=1.5u l=1.5u spiceprefix=X m=1}
-C {lab_pin.sym} 1800 930 0 0 {name=l63 lab=R}
-C {lab_pin.sym} 1800 990 0 0 {name=l64 lab=OD}
-T {Miller compensation} 1860 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RI w=0.5u l=47u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l65 lab=OD}
-C {lab_pin.sym} 0 1230 0 0 {name=l66 lab=OUT}
-T {integration resistor} 60 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CI model=cap_cmim w=13u l=13u spiceprefix=X m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l67 lab=OUT}
-C {lab_pin.sym} 600 1230 0 0 {name=l68 lab=VSSA}
-T {integration capacitor, 256 fF, peaking with booster C2} 660 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CA model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l69 lab=A}
-C {lab_pin.sym} 1200 1230 0 0 {name=l70 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=CL model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 1170 0 0 {name=l71 lab=L}
-C {lab_pin.sym} 1800 1230 0 0 {name=l72 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 0 1440 0 0 {name=CR model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1410 0 0 {name=l73 lab=R}
-C {lab_pin.sym} 0 1470 0 0 {name=l74 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 600 1440 0 0 {name=COD model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1410 0 0 {name=l75 lab=OD}
-C {lab_pin.sym} 600 1470 0 0 {name=l76 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 1440 0 0 {name=COUT model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 1410 0 0 {name=l77 lab=OUT}
-C {lab_pin.sym} 1200 1470 0 0 {name=l78 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1800 1440 0 0 {name=CS1A model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 1410 0 0 {name=l79 lab=S1A}
-C {lab_pin.sym} 1800 1470 0 0 {name=l80 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=CS1B model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1650 0 0 {name=l81 lab=S1B}
-C {lab_pin.sym} 0 1710 0 0 {name=l82 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 600 1680 0 0 {name=CS2A model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 1650 0 0 {name=l83 lab=S2A}
-C {lab_pin.sym} 600 1710 0 0 {name=l84 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 1680 0 0 {name=CS2B model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 1650 0 0 {name=l85 lab=S2B}
-C {lab_pin.sym} 1200 1710 0 0 {name=l86 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MT1B l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l37 lab=S1B}
+C {lab_pin.sym} -20 720 0 0 {name=l38 lab=NBIAS}
+C {lab_pin.sym} 20 750 0 1 {name=l39 lab=T1B1}
+C {lab_pin.sym} 20 720 0 1 {name=l40 lab=VSSA}
+T {tail, 4 x 16 diode fingers in series-parallel, diode current at 16x area} 60 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MT1B2 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 690 0 1 {name=l41 lab=T1B1}
+C {lab_pin.sym} 580 720 0 0 {name=l42 lab=NBIAS}
+C {lab_pin.sym} 620 750 0 1 {name=l43 lab=T1B2}
+C {lab_pin.sym} 620 720 0 1 {name=l44 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MT1B3 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 690 0 1 {name=l45 lab=T1B2}
+C {lab_pin.sym} 1180 720 0 0 {name=l46 lab=NBIAS}
+C {lab_pin.sym} 1220 750 0 1 {name=l47 lab=T1B3}
+C {lab_pin.sym} 1220 720 0 1 {name=l48 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 720 0 0 {name=MT1B4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 1 {name=l49 lab=T1B3}
+C {lab_pin.sym} 1780 720 0 0 {name=l50 lab=NBIAS}
+C {lab_pin.sym} 1820 750 0 1 {name=l51 lab=VSSA}
+C {lab_pin.sym} 1820 720 0 1 {name=l52 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MF l=0.8u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l53 lab=L}
+C {lab_pin.sym} -20 960 0 0 {name=l54 lab=OD}
+C {lab_pin.sym} 20 990 0 1 {name=l55 lab=S2A}
+C {lab_pin.sym} 20 960 0 1 {name=l56 lab=VSSA}
+T {feedback pair, wide for tail headroom} 60 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MR2 l=0.8u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 1 {name=l57 lab=R}
+C {lab_pin.sym} 580 960 0 0 {name=l58 lab=VBL}
+C {lab_pin.sym} 620 990 0 1 {name=l59 lab=S2B}
+C {lab_pin.sym} 620 960 0 1 {name=l60 lab=VSSA}
+T {feedback pair reference side} 660 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 960 0 0 {name=RS2 w=0.5u l=37u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 930 0 0 {name=l61 lab=S2A}
+C {lab_pin.sym} 1200 990 0 0 {name=l62 lab=S2B}
+T {feedback pair degeneration, low so the mirror offset stays small} 1260 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 960 0 0 {name=MT2A l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 1 {name=l63 lab=S2A}
+C {lab_pin.sym} 1780 960 0 0 {name=l64 lab=NBIAS}
+C {lab_pin.sym} 1820 990 0 1 {name=l65 lab=T2A1}
+C {lab_pin.sym} 1820 960 0 1 {name=l66 lab=VSSA}
+T {tail, 4 x 12 diode fingers in series-parallel, 3.7 uA for the RS2 swing} 1860 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MT2A2 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l67 lab=T2A1}
+C {lab_pin.sym} -20 1200 0 0 {name=l68 lab=NBIAS}
+C {lab_pin.sym} 20 1230 0 1 {name=l69 lab=T2A2}
+C {lab_pin.sym} 20 1200 0 1 {name=l70 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MT2A3 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 1 {name=l71 lab=T2A2}
+C {lab_pin.sym} 580 1200 0 0 {name=l72 lab=NBIAS}
+C {lab_pin.sym} 620 1230 0 1 {name=l73 lab=T2A3}
+C {lab_pin.sym} 620 1200 0 1 {name=l74 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MT2A4 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l75 lab=T2A3}
+C {lab_pin.sym} 1180 1200 0 0 {name=l76 lab=NBIAS}
+C {lab_pin.sym} 1220 1230 0 1 {name=l77 lab=VSSA}
+C {lab_pin.sym} 1220 1200 0 1 {name=l78 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MT2B l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l79 lab=S2B}
+C {lab_pin.sym} 1780 1200 0 0 {name=l80 lab=NBIAS}
+C {lab_pin.sym} 1820 1230 0 1 {name=l81 lab=T2B1}
+C {lab_pin.sym} 1820 1200 0 1 {name=l82 lab=VSSA}
+T {tail, 4 x 12 diode fingers in series-parallel, 3.7 uA for the RS2 swing} 1860 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MT2B2 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l83 lab=T2B1}
+C {lab_pin.sym} -20 1440 0 0 {name=l84 lab=NBIAS}
+C {lab_pin.sym} 20 1470 0 1 {name=l85 lab=T2B2}
+C {lab_pin.sym} 20 1440 0 1 {name=l86 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1440 0 0 {name=MT2B3 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1410 0 1 {name=l87 lab=T2B2}
+C {lab_pin.sym} 580 1440 0 0 {name=l88 lab=NBIAS}
+C {lab_pin.sym} 620 1470 0 1 {name=l89 lab=T2B3}
+C {lab_pin.sym} 620 1440 0 1 {name=l90 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1440 0 0 {name=MT2B4 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1410 0 1 {name=l91 lab=T2B3}
+C {lab_pin.sym} 1180 1440 0 0 {name=l92 lab=NBIAS}
+C {lab_pin.sym} 1220 1470 0 1 {name=l93 lab=VSSA}
+C {lab_pin.sym} 1220 1440 0 1 {name=l94 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1440 0 0 {name=MPL l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=L}
+C {lab_pin.sym} 1780 1440 0 0 {name=l96 lab=L}
+C {lab_pin.sym} 1820 1410 0 1 {name=l97 lab=PL}
+C {lab_pin.sym} 1820 1440 0 1 {name=l98 lab=VDDA}
+T {mirror diode} 1860 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MPR l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1710 0 1 {name=l99 lab=R}
+C {lab_pin.sym} -20 1680 0 0 {name=l100 lab=L}
+C {lab_pin.sym} 20 1650 0 1 {name=l101 lab=PR}
+C {lab_pin.sym} 20 1680 0 1 {name=l102 lab=VDDA}
+T {mirror output} 60 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1680 0 0 {name=RPL w=1u l=50u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1650 0 0 {name=l103 lab=VDDA}
+C {lab_pin.sym} 600 1710 0 0 {name=l104 lab=PL}
+T {mirror degeneration, 0.1 V, cuts the mirror offset by 2} 660 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1680 0 0 {name=RPR w=1u l=50u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1650 0 0 {name=l105 lab=VDDA}
+C {lab_pin.sym} 1200 1710 0 0 {name=l106 lab=PR}
+T {mirror degeneration} 1260 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1680 0 0 {name=MO l=0.5u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1710 0 1 {name=l107 lab=OD}
+C {lab_pin.sym} 1780 1680 0 0 {name=l108 lab=R}
+C {lab_pin.sym} 1820 1650 0 1 {name=l109 lab=VDDA}
+C {lab_pin.sym} 1820 1680 0 1 {name=l110 lab=VDDA}
+T {output stage, R level matched to L} 1860 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=MT3 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 1 {name=l111 lab=OD}
+C {lab_pin.sym} -20 1920 0 0 {name=l112 lab=NBIAS}
+C {lab_pin.sym} 20 1950 0 1 {name=l113 lab=VSSA}
+C {lab_pin.sym} 20 1920 0 1 {name=l114 lab=VSSA}
+T {output sink, 10 uA} 60 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1920 0 0 {name=CC model=cap_cmim w=3.2u l=3.2u spiceprefix=X m=1}
+C {lab_pin.sym} 600 1890 0 0 {name=l115 lab=R}
+C {lab_pin.sym} 600 1950 0 0 {name=l116 lab=OD}
+T {Miller compensation} 660 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1920 0 0 {name=RI w=0.5u l=47u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1890 0 0 {name=l117 lab=OD}
+C {lab_pin.sym} 1200 1950 0 0 {name=l118 lab=OUT}
+T {integration resistor} 1260 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1920 0 0 {name=CI model=cap_cmim w=11.5u l=11.5u spiceprefix=X m=1}
+C {lab_pin.sym} 1800 1890 0 0 {name=l119 lab=OUT}
+C {lab_pin.sym} 1800 1950 0 0 {name=l120 lab=VSSA}
+T {integration capacitor, peaking with booster C2} 1860 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2160 0 0 {name=CA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 2130 0 0 {name=l121 lab=A}
+C {lab_pin.sym} 0 2190 0 0 {name=l122 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 600 2160 0 0 {name=CL model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 2130 0 0 {name=l123 lab=L}
+C {lab_pin.sym} 600 2190 0 0 {name=l124 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1200 2160 0 0 {name=CR model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 2130 0 0 {name=l125 lab=R}
+C {lab_pin.sym} 1200 2190 0 0 {name=l126 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 2160 0 0 {name=COD model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 2130 0 0 {name=l127 lab=OD}
+C {lab_pin.sym} 1800 2190 0 0 {name=l128 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=COUT model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l129 lab=OUT}
+C {lab_pin.sym} 0 2430 0 0 {name=l130 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 600 2400 0 0 {name=CS1A model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 2370 0 0 {name=l131 lab=S1A}
+C {lab_pin.sym} 600 2430 0 0 {name=l132 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1200 2400 0 0 {name=CS1B model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=l133 lab=S1B}
+C {lab_pin.sym} 1200 2430 0 0 {name=l134 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 2400 0 0 {name=CS2A model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 2370 0 0 {name=l135 lab=S2A}
+C {lab_pin.sym} 1800 2430 0 0 {name=l136 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 0 2640 0 0 {name=CS2B model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 2610 0 0 {name=l137 lab=S2B}
+C {lab_pin.sym} 0 2670 0 0 {name=l138 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 600 2640 0 0 {name=CPL model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 2610 0 0 {name=l139 lab=PL}
+C {lab_pin.sym} 600 2670 0 0 {name=l140 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1200 2640 0 0 {name=CPR model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 2610 0 0 {name=l141 lab=PR}
+C {lab_pin.sym} 1200 2670 0 0 {name=l142 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 2640 0 0 {name=CT1A1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 2610 0 0 {name=l143 lab=T1A1}
+C {lab_pin.sym} 1800 2670 0 0 {name=l144 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CT2A1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 2850 0 0 {name=l145 lab=T2A1}
+C {lab_pin.sym} 0 2910 0 0 {name=l146 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 600 2880 0 0 {name=CT1A2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 2850 0 0 {name=l147 lab=T1A2}
+C {lab_pin.sym} 600 2910 0 0 {name=l148 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1200 2880 0 0 {name=CT2A2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 2850 0 0 {name=l149 lab=T2A2}
+C {lab_pin.sym} 1200 2910 0 0 {name=l150 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 2880 0 0 {name=CT1A3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 2850 0 0 {name=l151 lab=T1A3}
+C {lab_pin.sym} 1800 2910 0 0 {name=l152 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=CT2A3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 3090 0 0 {name=l153 lab=T2A3}
+C {lab_pin.sym} 0 3150 0 0 {name=l154 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 600 3120 0 0 {name=CT1B1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 3090 0 0 {name=l155 lab=T1B1}
+C {lab_pin.sym} 600 3150 0 0 {name=l156 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1200 3120 0 0 {name=CT2B1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 3090 0 0 {name=l157 lab=T2B1}
+C {lab_pin.sym} 1200 3150 0 0 {name=l158 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 3120 0 0 {name=CT1B2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 3090 0 0 {name=l159 lab=T1B2}
+C {lab_pin.sym} 1800 3150 0 0 {name=l160 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 0 3360 0 0 {name=CT2B2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 3330 0 0 {name=l161 lab=T2B2}
+C {lab_pin.sym} 0 3390 0 0 {name=l162 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 600 3360 0 0 {name=CT1B3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 3330 0 0 {name=l163 lab=T1B3}
+C {lab_pin.sym} 600 3390 0 0 {name=l164 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1200 3360 0 0 {name=CT2B3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 3330 0 0 {name=l165 lab=T2B3}
+C {lab_pin.sym} 1200 3390 0 0 {name=l166 lab=VSSA}
