@@ -26,15 +26,15 @@ VINJREF = 0.2048
 # channel ever flips and the sweep never loses convergence; the Schmitt would
 # trip within a few microvolts of the same VTH. Every channel has its own VTH
 # line, offset to its baseline, and one continuous sweep visits the codes in
-# Gray order, so each step moves a single bit, and that bit is ramped over many
+# Gray order, so each step moves a single bit, and that bit is ramped over several
 # points: an abrupt step, or VTH jumping back to the top of the window, costs a
 # full operating point of the chip. VTH runs down through the window on even
 # steps and up on odd ones, which the probed stage allows as it has no hysteresis.
 IDLE_THRESHOLD = 0.9  # above every pedestal and 1 fC peak
 GAIN_GUESS = 0.085
 STEP_GUESS = -2.3e-3  # pedestal step per code
-WINDOW = 0.03
-POINTS_PER_CODE = 64  # a power of two keeps the swept value exact
+WINDOW = 0.05  # disc offset and the spread of the trim step across corners
+POINTS_PER_CODE = 16  # a power of two keeps the swept value exact
 RAMP_SHARE = 0.25
 PROBE = "20k"
 PROBE_LEVEL = 0.2
@@ -44,8 +44,24 @@ PULSE_START = 20e-9
 PULSE_EDGE = 0.2e-9
 PULSE_WIDTH = 2e-9
 STOP = 75e-9
+MAX_STEP = 200e-12
 CURRENT_PER_FC = 1e-15 / (PULSE_WIDTH - PULSE_EDGE)
-CONFIRM_FC = 0.1  # fire test either side of each computed 50% point
+
+# FIRE SEARCH
+# The comparator needs some overdrive to fire on a pulse peak, most at ss_hot, so
+# the 50% point lies above the static estimate and the bracket is set higher.
+BRACKET_FC = (-0.15, 0.35)
+SEARCH_STEPS = 8
+RESOLUTION_FC = 2e-3
+BASELINE_MATCH = 0.1e-3
+
+# Every fire run of a state starts from one operating point, found once with the
+# probes in place and given to the solver as node sets, so it costs a few
+# iterations instead of a full search. The probes let go long before the pulse.
+# Trim bits and threshold stay put, because a step on them kicks the shaper,
+# which takes tens of nanoseconds to settle to 0.1 mV.
+RELEASE_START = 1e-9
+RELEASE_EDGE = 1e-9
 
 
 def pulse(amplitude):
@@ -94,13 +110,6 @@ def netlist(header, cells, sources, threshold, trim_bit):
     return lines
 
 
-def static_bits(codes):
-    def source(c, k):
-        level = "{vddd}" if (int(codes[c]) >> k) & 1 else "0"
-        return f"vtr{c}_{k} trs{c}_{k} 0 dc {level}"
-    return source
-
-
 def bit_of(code, k):
     return f"(floor(({code})/{2 ** k} + 1e-3) - 2*floor(({code})/{2 ** (k + 1)} + 1e-3))"
 
@@ -118,21 +127,53 @@ def control(lines):
     return [".control", "set num_threads=1", *lines, ".endc", ".end"]
 
 
-def pulse_run(charges, name):
+def inject(amplitudes):
     lines = []
     for c in range(CHANNELS):
-        lines += [f"let amplitude = {charges[c]:.7g}*{CURRENT_PER_FC:.7g}",
+        lines += [f"let amplitude = {amplitudes[c]}*{CURRENT_PER_FC:.7g}",
                   f"alter @isig{c}[pwl] = [ {pulse('$&amplitude')} ]"]
-    lines.append(f"tran 50p {STOP:.4g}")
+    return lines + [f"tran 50p {STOP:.4g} 0 {MAX_STEP:.4g}"]
+
+
+def pulse_run(charges, name):
+    lines = inject([f"{charges[c]:.7g}" for c in range(CHANNELS)])
     values = []
     for c in range(CHANNELS):
         lines += [
             f"meas tran base{c} avg v(xch{c}.sha) from={PULSE_START - 10e-9:.4g} to={PULSE_START:.4g} > /dev/null",
             f"meas tran peak{c} max v(xch{c}.sha) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null",
-            f"meas tran top{c} max v(hit{c}) > /dev/null",
+            f"meas tran quiet{c} max v(hit{c}) from={PULSE_START - 10e-9:.4g} to={PULSE_START:.4g} > /dev/null",
+            f"meas tran top{c} max v(hit{c}) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null",
         ]
-        values += [f"$&base{c}", f"$&peak{c}", f"$&top{c}"]
+        values += [f"$&base{c}", f"$&peak{c}", f"$&quiet{c}", f"$&top{c}"]
     return lines + [f"echo {' '.join(values)} > {name}.txt"]
+
+
+def search_run(low, high, half, name):
+    """Bisection on charge, every channel at once: a fired channel lowers its upper bound.
+
+    The bounds are kept as shell variables, because every transient opens a new
+    plot that hides the vectors of the one before.
+    """
+    lines = []
+    for c in range(CHANNELS):
+        lines += [f"set low{c} = {low[c]:.7g}", f"set high{c} = {high[c]:.7g}"]
+    lines.append(f"repeat {SEARCH_STEPS}")
+    for c in range(CHANNELS):
+        lines += [f"let middle = ($low{c} + $high{c})/2", f"set middle{c} = $&middle"]
+    lines += inject([f"$middle{c}" for c in range(CHANNELS)])
+    for c in range(CHANNELS):
+        lines += [
+            f"meas tran top{c} max v(hit{c}) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null",
+            f"let fired = top{c} gt {half:.6g}",
+            f"let bound = fired*$middle{c} + (1 - fired)*$high{c}",
+            f"set high{c} = $&bound",
+            f"let bound = (1 - fired)*$middle{c} + fired*$low{c}",
+            f"set low{c} = $&bound",
+        ]
+    lines.append("end")
+    bounds = [f"$low{c} $high{c}" for c in range(CHANNELS)]
+    return lines + [f"echo {' '.join(bounds)} > {name}.txt"]
 
 
 def run(directory, deck_lines, name):
@@ -147,6 +188,10 @@ def run(directory, deck_lines, name):
         text = handle.read()
     if result.returncode != 0 or "rror" in text or "failed!" in text:
         sys.exit(f"ngspice run {name} failed, see {log}")
+    # A failed operating point turns into a transient one, which leaves the
+    # slow bias nodes unsettled and shifts every baseline.
+    if "Transient op started" in text:
+        sys.exit(f"the operating point of run {name} did not converge, see {log}")
 
 
 def read_pulses(directory, name):
@@ -156,10 +201,10 @@ def read_pulses(directory, name):
             values = np.array(handle.read().split(), dtype=float)
     except (OSError, ValueError) as error:
         raise trim.TrimDataError(f"{path}: {error}") from None
-    if values.size != 3 * CHANNELS or not np.all(np.isfinite(values)):
-        raise trim.TrimDataError(f"{path}: expected {3 * CHANNELS} numbers")
-    base, peak, top = values.reshape(CHANNELS, 3).T
-    return base, peak, top
+    if values.size != 4 * CHANNELS or not np.all(np.isfinite(values)):
+        raise trim.TrimDataError(f"{path}: expected {4 * CHANNELS} numbers")
+    base, peak, quiet, top = values.reshape(CHANNELS, 4).T
+    return base, peak, quiet, top
 
 
 def saved(*names):
@@ -216,14 +261,40 @@ def scans(header, cells, directory):
     run(directory, netlist(header, cells, sources, threshold, trim_bit) + control(steps), "scans")
 
 
+def write_nodesets(raw, path):
+    values = trim.read_operating_point(raw)
+    lines = [f".nodeset {name}={value:.9g}" for name, value in values.items()
+             if name.startswith("v(") and "#" not in name]
+    if len(lines) < CHANNELS * 100:
+        raise trim.TrimDataError(f"{path}: only {len(lines)} nodes in the idle point")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def fire_netlist(header, cells, threshold, codes, vddd):
+    gate = f"min(max(({RELEASE_START + RELEASE_EDGE:.4g} - time)/{RELEASE_EDGE:.4g}, 0), 1)"
+
+    def line(c):
+        return "\n".join([
+            f"vvth{c} vths{c} 0 dc {threshold:.7g}",
+            f"bprobe{c} {node_z(c)} zref I = (v({node_z(c)}) - v(zref))/{PROBE}*{gate}",
+        ])
+
+    def trim_bit(c, k):
+        return f"vtr{c}_{k} trs{c}_{k} 0 dc {vddd if (int(codes[c]) >> k) & 1 else 0}"
+
+    return netlist(header, cells, [f"vzref zref 0 dc {PROBE_LEVEL}"], line, trim_bit)
+
+
 def main():
     directory = os.environ["SIGNOFF_DIR"]
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    half = float(os.environ["SIGNOFF_VDDD"]) / 2
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    half = vddd / 2
 
     # GAINS AND PEDESTAL SCANS
     scans(header, cells, directory)
-    base, peak, _ = read_pulses(directory, "gains")
+    base, peak, _, _ = read_pulses(directory, "gains")
     gains = (peak - base) / CHARGE_FC
     vectors = trim.read_vectors(os.path.join(directory, "scans.txt"), 2 * CHANNELS + 1)
     index = np.rint(vectors[0] * POINTS_PER_CODE)
@@ -241,31 +312,47 @@ def main():
     picked = pedestals[np.arange(CHANNELS), codes]
 
     # 50% POINTS AT 1 FC
-    # Each channel fires where its 1 fC peak, scaled by the charge, reaches its
-    # trip point: the threshold above its pedestal over its gain.
-    thresholds, charges = {}, {}
-    for state, state_pedestals in (("pre", pedestals[:, MID_CODE]), ("trimmed", picked)):
+    # The static estimate, the threshold above the pedestal over the gain, only
+    # centres the search. Each channel's 50% point is where its HIT fires.
+    thresholds, estimates, charges = {}, {}, {}
+    states = {"pre": (np.full(CHANNELS, MID_CODE), pedestals[:, MID_CODE]), "trimmed": (codes, picked)}
+    for state, (_, state_pedestals) in states.items():
         thresholds[state] = float(np.mean(state_pedestals) + np.mean(gains) * CHARGE_FC)
-        charges[state] = trim.threshold_charge(thresholds[state], state_pedestals, gains)
+        estimates[state] = trim.threshold_charge(thresholds[state], state_pedestals, gains)
 
-    # FIRE TEST OF THE TRIMMED CHIP
-    # The run repeats the netlist and seed without the probes, so the mismatch
-    # must come back exactly; the baselines show that it does.
-    def threshold(c):
-        return f"vvth{c} vths{c} 0 dc {thresholds['trimmed']:.7g}"
+    # FIRE SEARCH
+    # The fire deck repeats the netlist and seed, and its probes let go before
+    # the pulse, so the mismatch must come back exactly; the baselines show it.
+    bounds = {}
+    for state, (state_codes, _) in states.items():
+        fire = fire_netlist(header, cells, thresholds[state], state_codes, vddd)
+        run(directory, fire + control(["op", "set filetype=ascii", f"write {state}_idle.raw all"]),
+            f"{state}_idle")
+        guess = os.path.join(directory, f"{state}.nodeset")
+        write_nodesets(os.path.join(directory, f"{state}_idle.raw"), guess)
+        low = np.maximum(estimates[state] + BRACKET_FC[0], 0.0)
+        high = low + BRACKET_FC[1] - BRACKET_FC[0]
+        bounds[state] = (low, high)
+        steps = [saved("hit") + " " + " ".join(f"v(xch{c}.sha)" for c in range(CHANNELS))]
+        steps += pulse_run(low, f"{state}_low")
+        steps += pulse_run(high, f"{state}_high")
+        steps += search_run(low, high, half, f"{state}_search")
+        run(directory, fire + [f".include {guess}"] + control(steps), f"{state}_fire")
 
-    steps = [saved("hit") + " " + " ".join(f"v(xch{c}.sha)" for c in range(CHANNELS))]
-    steps += pulse_run(charges["trimmed"] - CONFIRM_FC, "below")
-    steps += pulse_run(charges["trimmed"] + CONFIRM_FC, "above")
-    run(directory, netlist(header, cells, [], threshold, static_bits(codes)) + control(steps), "confirm")
-    for name, fired in (("below", False), ("above", True)):
-        again, _, top = read_pulses(directory, name)
-        if np.max(np.abs(again - base)) > 0.1e-3:
-            sys.exit("the fire test did not reproduce the baselines, so its mismatch differs")
-        wrong = np.flatnonzero((top > half) != fired)
-        if wrong.size:
-            sys.exit(f"channels {wrong.tolist()} {'did not fire' if fired else 'fired'} "
-                     f"{CONFIRM_FC} fC {name} their 50% point")
+    for state in states:
+        for end, fired in (("low", False), ("high", True)):
+            again, _, quiet, top = read_pulses(directory, f"{state}_{end}")
+            if np.max(np.abs(again - base)) > BASELINE_MATCH:
+                sys.exit("the fire runs did not reproduce the baselines, so their mismatch differs")
+            if np.any(quiet > half):
+                sys.exit(f"{state}: channels {np.flatnonzero(quiet > half).tolist()} fired before the pulse")
+            wrong = np.flatnonzero((top > half) != fired)
+            if wrong.size:
+                charge = bounds[state][0 if end == "low" else 1]
+                sys.exit(f"{state}: channels {wrong.tolist()} {'did not fire' if fired else 'fired'} at "
+                         f"{np.round(charge[wrong], 3).tolist()} fC, outside their search bracket")
+        low, high = trim.read_bounds(os.path.join(directory, f"{state}_search.txt"), CHANNELS)
+        charges[state] = trim.fire_points(low, high, *bounds[state], RESOLUTION_FC)
 
     print(f"disp_trim_fc = {trim.dispersion(charges['trimmed']):.4g}")
     print(f"disp_pre_fc = {trim.dispersion(charges['pre']):.4g}")
@@ -274,10 +361,12 @@ def main():
     with open(os.path.join(directory, "channels.txt"), "w") as handle:
         handle.write(f"# lsb_mv {lsb * 1e3:.4g} target_v {target:.6g} "
                      f"vth_pre {thresholds['pre']:.6g} vth_trimmed {thresholds['trimmed']:.6g}\n")
-        handle.write("# channel code pedestal_mid_v pedestal_picked_v gain_mv_fc q50_pre_fc q50_trimmed_fc\n")
+        handle.write("# channel code pedestal_mid_v pedestal_picked_v gain_mv_fc "
+                     "q50_pre_fc q50_trimmed_fc static_pre_fc static_trimmed_fc\n")
         for c in range(CHANNELS):
             handle.write(f"{c} {codes[c]} {pedestals[c, MID_CODE]:.6g} {picked[c]:.6g} "
-                         f"{gains[c] * 1e3:.4g} {charges['pre'][c]:.5g} {charges['trimmed'][c]:.5g}\n")
+                         f"{gains[c] * 1e3:.4g} {charges['pre'][c]:.5g} {charges['trimmed'][c]:.5g} "
+                         f"{estimates['pre'][c]:.5g} {estimates['trimmed'][c]:.5g}\n")
 
 
 if __name__ == "__main__":

@@ -86,6 +86,25 @@ def pedestal_table(scans, level):
     return table
 
 
+def read_operating_point(path):
+    """Names and values of a one-point ASCII raw file, as ngspice writes an operating point."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+        values = [float(token) for token in tokens]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise TrimDataError(f"{path}: not a readable operating point ({error})") from None
+    if len(values) != count + 1 or values[0] != 0 or len(set(names)) != count:
+        raise TrimDataError(f"{path}: expected one point of {count} values")
+    if not all(math.isfinite(value) for value in values):
+        raise TrimDataError(f"{path}: a value is not finite")
+    return dict(zip(names, values[1:]))
+
+
 # CODE PICKING
 
 def check_table(pedestals):
@@ -137,6 +156,39 @@ def threshold_charge(threshold, pedestals, gains):
     if np.any(gains <= 0):
         raise TrimDataError("a gain is not positive")
     return (threshold - pedestals) / gains
+
+
+def read_bounds(path, channels):
+    """Lower and upper charge bounds of each channel, written as low high pairs."""
+    try:
+        with open(path) as handle:
+            values = np.array(handle.read().split(), dtype=float)
+    except (OSError, ValueError) as error:
+        raise TrimDataError(f"{path}: {error}") from None
+    if values.size != 2 * channels or not np.all(np.isfinite(values)):
+        raise TrimDataError(f"{path}: expected {2 * channels} numbers")
+    low, high = values.reshape(channels, 2).T
+    return low, high
+
+
+def fire_points(low, high, start_low, start_high, resolution):
+    """Middle of each channel's final bracket, after checking it is a narrowed start bracket.
+
+    The start bounds must have been tested (the low one did not fire, the high one did),
+    and a bisection can only move each bound inward, onto a value it tried.
+    """
+    low, high, start_low, start_high = (np.asarray(value, dtype=float)
+                                        for value in (low, high, start_low, start_high))
+    if not (low.shape == high.shape == start_low.shape == start_high.shape) or low.ndim != 1:
+        raise TrimDataError("one bracket per channel is needed")
+    if not all(np.all(np.isfinite(value)) for value in (low, high, start_low, start_high)):
+        raise TrimDataError("a bound is not finite")
+    slack = 1e-6 * np.maximum(np.abs(start_high), 1.0)
+    if np.any(low < start_low - slack) or np.any(high > start_high + slack) or np.any(high <= low):
+        raise TrimDataError("a final bracket lies outside its start bracket or is empty")
+    if np.any(high - low > resolution):
+        raise TrimDataError(f"a bracket is wider than {resolution}")
+    return (low + high) / 2
 
 
 def dispersion(values):

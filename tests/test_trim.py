@@ -179,3 +179,91 @@ def test_dispersion_rejects_bad_input():
     for values in ([1.0], [1.0, np.nan], [[1.0, 2.0]]):
         with pytest.raises(TrimDataError):
             trim.dispersion(values)
+
+
+# OPERATING POINT
+
+RAW = """Title: * idle chip
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(vdda)\tvoltage
+\t1\tv(xch0.sha)\tvoltage
+\t2\ti(vdda)\tcurrent
+Values:
+ 0\t1.2
+\t0.6012
+\t-5e-3
+"""
+
+
+def test_read_operating_point_known_answer(tmp_path):
+    path = tmp_path / "idle.raw"
+    path.write_text(RAW)
+    assert trim.read_operating_point(path) == {"v(vdda)": 1.2, "v(xch0.sha)": 0.6012, "i(vdda)": -5e-3}
+
+
+@pytest.mark.parametrize("damage", ["absent", "short", "count", "word", "nan", "points"])
+def test_garbled_operating_point_raises(tmp_path, damage):
+    path = tmp_path / "idle.raw"
+    text = {"absent": None, "short": RAW.replace("\t-5e-3\n", ""),
+            "count": RAW.replace("No. Variables: 3", "No. Variables: 4"),
+            "word": RAW.replace("0.6012", "high"), "nan": RAW.replace("0.6012", "nan"),
+            "points": RAW + " 1\t1.2\n\t0.6\n\t-5e-3\n"}[damage]
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(TrimDataError):
+        trim.read_operating_point(path)
+
+
+# FIRE SEARCH
+
+def test_read_bounds_known_answer(tmp_path):
+    path = tmp_path / "search.txt"
+    path.write_text("0.95 0.951 1.2 1.202\n")
+    low, high = trim.read_bounds(path, 2)
+    assert low.tolist() == [0.95, 1.2]
+    assert high.tolist() == [0.951, 1.202]
+
+
+@pytest.mark.parametrize("text", [None, "0.95 0.951 1.2\n", "0.95 0.951 1.2 nan\n", "0.95 0.951 1.2 x\n"])
+def test_garbled_bounds_raise(tmp_path, text):
+    path = tmp_path / "search.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(TrimDataError):
+        trim.read_bounds(path, 2)
+
+
+def bisect(points, low, high, steps):
+    """The search that the fire deck runs, on channels that fire at or above known points."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        fired = middle >= points
+        high = np.where(fired, middle, high)
+        low = np.where(fired, low, middle)
+    return low, high
+
+
+def test_fire_points_known_answer():
+    points = np.array([0.93, 1.17, 0.801])
+    start_low, start_high = points - 0.2, points + 0.3
+    low, high = bisect(points, start_low, start_high, 8)
+    assert trim.fire_points(low, high, start_low, start_high, 2e-3) == pytest.approx(points, abs=1e-3)
+
+
+def test_fire_points_rejects_a_wide_or_escaped_bracket():
+    start_low, start_high = np.array([0.8, 0.9]), np.array([1.3, 1.4])
+    low, high = bisect(np.array([1.0, 1.1]), start_low, start_high, 4)
+    with pytest.raises(TrimDataError):
+        trim.fire_points(low, high, start_low, start_high, 2e-3)
+    low, high = bisect(np.array([1.0, 1.1]), start_low, start_high, 8)
+    for bad_low, bad_high in ((low - 0.3, high), (low, high + 0.2), (high, low), (low[:1], high[:1])):
+        with pytest.raises(TrimDataError):
+            trim.fire_points(bad_low, bad_high, start_low, start_high, 2e-3)
+    with pytest.raises(TrimDataError):
+        trim.fire_points(low, np.array([high[0], np.nan]), start_low, start_high, 2e-3)
