@@ -116,14 +116,32 @@ Discriminator
   reads the decision stage's output through a 20 kOhm bench resistor, which
   turns the trip into a smooth crossing without flipping HIT, and visits the
   codes in one sweep in Gray order with ramped bits.
-- At tt the trim bench gives 0.0597 fC rms after trim against 0.05 fC. The
+- At ss_cold the trim bench's confirmation deck first failed both gmin and
+  source stepping, and ngspice fell back to a transient operating point
+  without saying so, which left the slow bias nodes unsettled and every
+  baseline about 42 mV low. The bench now solves one idle operating point for
+  each trim state, hands its node voltages to the fire runs as nodesets, and
+  fails the run whenever a log shows a transient operating point.
+- At ss_hot the 50% points inferred from the static trip point were up to
+  0.107 fC low, because the discriminator needs some signal beyond its DC trip
+  before it fires on a 2 ns pulse. The 50% points are now found by bisection
+  in charge, all 16 channels at once, with HIT as the judge (8 steps, to
+  0.002 fC). The static inference only sets the starting bracket, whose ends
+  must not fire and must fire.
+- The pedestal scan's window of plus or minus 30 mV missed one channel whose
+  offset is 18.6 mV once the trim step had grown to 2.7 mV, and is now plus or
+  minus 50 mV.
+- At tt the trim bench first gave 0.0597 fC rms after trim against 0.05 fC. The
   16 shaper baselines spread by about 21 mV rms, against the 8 mV of offset
   that the plan budgeted, so one channel stays 17 mV off even at the end
   code. Without it the trimmed spread is about 0.015 fC. The spread comes from
   the shaper's differential-difference amplifier: mismatch of its mirror,
   both tail pairs and the signal pair appears across the 200 kOhm
   degeneration resistor, each part giving 8 to 12 mV (16-channel operating
-  point with the kit's mismatch models, one group enlarged at a time).
+  point with the kit's mismatch models, one group enlarged at a time). The
+  shaper was reworked for it (see Shaper above), after which the trimmed
+  spread came to 0.018 to 0.027 fC over the four corners with no channel
+  untrimmable, in a sign-off run of the bench before the bisection above.
 
 Charge injector
 ---------------
