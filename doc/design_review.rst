@@ -91,9 +91,10 @@ bench or run that shows it.
        gives 2.32 mV at tt and 1.99 mV at ff_cold, but 1.85 mV at ss_cold,
        which now sets the range.
      - trim bench at every corner prints the trim range and the count of
-       channels left untrimmable. The first cut leaves channels untrimmable,
-       because the shaper baselines spread by about 21 mV rms, far beyond the
-       8 mV that the range was sized for; the row is pending
+       channels left untrimmable. The first cut left up to three of 16
+       untrimmable, because the shaper baselines spread by about 21 mV rms
+       against the 8 mV that the range was sized for. After the shaper
+       rework (6 to 8 mV) none is left in the run named in the README
    * - R9
      - Releasing STROBE at full scale injects about 10 fC of the wrong
        polarity. A twice-differentiating chain turns it into a positive lobe
