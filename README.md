@@ -39,33 +39,37 @@ Rows of the logic and the model are pending until those parts exist, and
 
 | Row | Limit | Worst | Corner | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| enc | at most 900 e | 673.896 | ss_hot | met | schematic | trial |
-| enc_typ | at most 700 e | 597.546 | tt | stretch, met | schematic | trial |
-| peaking | at least 18, at most 30 ns | 18.787 | ff_cold | met | schematic | trial |
-| gain | at least 60, at most 110 mV/fC | 99.1981 | ff_cold | met | schematic | trial |
-| walk | at most 16 ns | 11.984 | ss_hot | met | schematic | trial |
-| thr_disp | at most 0.05 fC | not measured |  | missed |  | trial |
-| thr_pre | none, printed fC | not measured |  | stretch, not measured |  | trial |
-| inj_1fc | at most 15 % | 10.6519 | ff_cold | met | schematic | trial |
-| inj_4fc | at most 15 % | 10.664 | ff_cold | met | schematic | trial |
-| inj_step | at most 0.05 fC | 0.0438252 | ss_hot | met | schematic | trial |
-| inj_full_scale | at least 8 fC | 9.1109 | ff_cold | met | schematic | trial |
-| power | at most 0.65 mW | 0.40386 | tt | met | schematic | trial |
-| hit_typ | at most 0 hits | 0 | tt | met | schematic | trial |
-| hit | at most 0 hits | 0 | tt | met | schematic | trial |
-| pm_preamp | at least 45 deg | 71.26 | ff_cold | met | schematic | trial |
-| pm_booster | at least 45 deg | 88.42 | ss_cold | met | schematic | trial |
-| pm_shaper | at least 45 deg | 56.04 | ff_cold | met | schematic | trial |
-| pm_injref | at least 45 deg | 81.37 | ss_cold | met | schematic | trial |
-| model_peak | at most 5 % | not measured |  | pending |  | trial |
-| model_lin | at most 5 % | not measured |  | stretch, not measured |  | trial |
-| seq_bench | at most 0 checks | not measured |  | pending |  | trial |
-| seq_reset | at most 0 outputs | not measured |  | pending |  | trial |
-| flow_route | at most 0 violations | not measured |  | pending |  | trial |
-| flow_setup_slow | at least 0 ns | not measured |  | pending |  | trial |
-| flow_hold_slow | at least 0 ns | not measured |  | pending |  | trial |
-| flow_setup_fast | at least 0 ns | not measured |  | pending |  | trial |
-| flow_hold_fast | at least 0 ns | not measured |  | pending |  | trial |
+| enc | at most 900 e | 656.091 | ss_hot | met | schematic | CI, clean clone, 2026-12-21 |
+| enc_typ | at most 700 e | 586.572 | tt | stretch, met | schematic | CI, clean clone, 2026-12-21 |
+| peaking | at least 18, at most 30 ns | 29.383 | ss_hot | met | schematic | CI, clean clone, 2026-12-21 |
+| gain | at least 60, at most 110 mV/fC | 103.959 | ss_cold | met | schematic | CI, clean clone, 2026-12-21 |
+| walk | at most 16 ns | 11.693 | ss_hot | met | schematic | CI, clean clone, 2026-12-21 |
+| thr_disp | at most 0.05 fC | 0.0273 | ss_hot | met at tt and ss_hot | schematic | CI, clean clone, 2026-12-21 |
+| thr_pre | none, printed fC | 0.1228 | ss_hot | stretch, printed | schematic | CI, clean clone, 2026-12-21 |
+| inj_1fc | at most 15 % | 10.6519 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
+| inj_4fc | at most 15 % | 10.664 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
+| inj_step | at most 0.05 fC | 0.0438252 | ss_hot | met | schematic | CI, clean clone, 2026-12-21 |
+| inj_full_scale | at least 8 fC | 9.1109 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
+| power | at most 0.65 mW | 0.406515 | tt | met | schematic | CI, clean clone, 2026-12-21 |
+| hit_typ | at most 0 hits | 0 | tt | met | schematic | CI, clean clone, 2026-12-21 |
+| hit | at most 0 hits | 0 | tt | met | schematic | CI, clean clone, 2026-12-21 |
+| pm_preamp | at least 45 deg | 71.45 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
+| pm_booster | at least 45 deg | 91.23 | ss_cold | met | schematic | CI, clean clone, 2026-12-21 |
+| pm_shaper | at least 45 deg | 46.45 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
+| pm_injref | at least 45 deg | 81.37 | ss_cold | met | schematic | CI, clean clone, 2026-12-21 |
+| model_peak | at most 5 % | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
+| model_lin | at most 5 % | not measured |  | stretch, not measured |  | CI, clean clone, 2026-12-21 |
+| seq_bench | at most 0 checks | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
+| seq_reset | at most 0 outputs | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
+| flow_route | at most 0 violations | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
+| flow_setup_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
+| flow_hold_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
+| flow_setup_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
+| flow_hold_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
+
+The trim rows hold tt and ss_hot only: their ss_cold and ff_cold samples were
+still running in that CI run when this table was written, so they are not
+in it. The table was taken from the run's own logs, not from its report.
 
 <!-- end of results -->
 
