@@ -67,9 +67,11 @@ Rows of the logic and the model are pending until those parts exist, and
 | flow_setup_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
 | flow_hold_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
 
-The trim rows hold tt and ss_hot only: their ss_cold and ff_cold samples were
-still running in that CI run when this table was written, so they are not
-in it. The table was taken from the run's own logs, not from its report.
+The trim rows hold tt and ss_hot only. In that run the ff_cold samples gave
+0.018 and 0.021 fC (the third was cut short), and the ss_cold samples hit the
+30-minute run limit while every core was busy, so that run ended in SIGNOFF
+FAIL. The limit of the trim bench is now 90 minutes. The table was taken from
+the run's own logs, not from its report.
 
 <!-- end of results -->
 
