@@ -15,27 +15,30 @@ MID_CODE = 16
 BITS = 5
 CHARGE_FC = 1.0
 
-# Bench bias currents and injector reference, as in the block benches
-BIAS = {"ibpre": "5u", "ibamp": "5u", "ibdisc": "4u", "ibtrim": "2u", "ibinj": "2u"}
-VINJREF = 0.2048
+# Bias currents and injector reference come from the fixture of the block
+# benches, one bench_bias a channel, so the settings live in one place.
+FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
+BIAS = ("ibpre", "ibamp", "ibdisc", "ibtrim", "ibinj")
 
 # PEDESTAL SCANS
 # A bench resistor from the last analog node (Z, ahead of the Schmitt stage) to
 # a reference turns the discriminator's current balance into a smooth crossing.
 # The current it can carry is too small to reach the Schmitt trip, so no
-# channel ever flips and the sweep never loses convergence; the Schmitt would
-# trip within a few microvolts of the same VTH. Every channel has its own VTH
-# line, offset to its baseline, and one continuous sweep visits the codes in
-# Gray order, so each step moves a single bit, and that bit is ramped over several
-# points: an abrupt step, or VTH jumping back to the top of the window, costs a
-# full operating point of the chip. VTH runs down through the window on even
-# steps and up on odd ones, which the probed stage allows as it has no hysteresis.
+# channel ever flips HIT; the Schmitt would trip within a few microvolts of the
+# same VTH. Every channel has its own VTH line, offset to its baseline, and one
+# continuous sweep visits the codes in Gray order, so each step moves a single
+# bit, and that bit is ramped over several points: an abrupt step, or VTH
+# jumping back to the top of the window, costs a full operating point of the
+# chip. Each trim bit's inverter still swings within one ramp point, so some bit
+# changes fall back to gmin stepping; a longer ramp lowers their count. VTH runs
+# down through the window on even steps and up on odd ones, which the probed
+# stage allows as it has no hysteresis.
 IDLE_THRESHOLD = 0.9  # above every pedestal and 1 fC peak
 GAIN_GUESS = 0.085
 STEP_GUESS = -2.3e-3  # pedestal step per code
 WINDOW = 0.05  # disc offset and the spread of the trim step across corners
 POINTS_PER_CODE = 16  # a power of two keeps the swept value exact
-RAMP_SHARE = 0.25
+RAMP_SHARE = 0.5  # 8 ramp points of 0.15 V on a bit, 8 swept points 12.5 mV apart
 PROBE = "20k"
 PROBE_LEVEL = 0.2
 
@@ -44,7 +47,7 @@ PULSE_START = 20e-9
 PULSE_EDGE = 0.2e-9
 PULSE_WIDTH = 2e-9
 STOP = 75e-9
-MAX_STEP = 200e-12
+MAX_STEP = 500e-12  # moves the 1 fC peaks by 0.1 mV, all channels alike, against 200 ps
 CURRENT_PER_FC = 1e-15 / (PULSE_WIDTH - PULSE_EDGE)
 
 # FIRE SEARCH
@@ -77,13 +80,12 @@ def netlist(header, cells, sources, threshold, trim_bit):
         f".include {cells}",
         f".include {ROOT}/spice/disc.spice",
         f".include {ROOT}/spice/ketfe.spice",
+        f".include {FIXTURE}",
         ".param cdet=5p",
         "",
         "* SUPPLIES AND REFERENCE",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
-        f"vref vrefs 0 {VINJREF}",
-        "rref vrefs vinjref 1k",
         *sources,
         "",
         "* IDLE INJECTOR",
@@ -97,14 +99,14 @@ def netlist(header, cells, sources, threshold, trim_bit):
         lines += [
             "",
             f"* CHANNEL {c}",
-            f"xch{c} in{c} hit{c} vth{c} vinjref {inj} strobe test_en {trims} {bias} vdda 0 vddd 0 ketfe",
+            f"xch{c} in{c} hit{c} vth{c} vinjref{c} {inj} strobe test_en {trims} {bias} vdda 0 vddd 0 ketfe",
+            f"xbias{c} {bias} vinjref{c} vdda 0 bench_bias",
             f"cdet{c} in{c} 0 {{cdet}}",
             f"isig{c} in{c} 0 pwl({pulse(CHARGE_FC * CURRENT_PER_FC)})",
             f"xload{c} load{c} hit{c} vddd 0 sg13g2_buf_1",
             threshold(c),
             f"rvth{c} vths{c} vth{c} 1k",
         ]
-        lines += [f"i{name}{c} vdda {name}{c} {value}" for name, value in BIAS.items()]
         for k in range(BITS):
             lines += [trim_bit(c, k), f"rtr{c}_{k} trs{c}_{k} tr{c}_{k} 1k"]
     return lines
@@ -135,6 +137,11 @@ def inject(amplitudes):
     return lines + [f"tran 50p {STOP:.4g} 0 {MAX_STEP:.4g}"]
 
 
+def top_meas(c):
+    """The highest HIT of channel c after the pulse starts."""
+    return f"meas tran top{c} max v(hit{c}) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null"
+
+
 def pulse_run(charges, name):
     lines = inject([f"{charges[c]:.7g}" for c in range(CHANNELS)])
     values = []
@@ -143,7 +150,7 @@ def pulse_run(charges, name):
             f"meas tran base{c} avg v(xch{c}.sha) from={PULSE_START - 10e-9:.4g} to={PULSE_START:.4g} > /dev/null",
             f"meas tran peak{c} max v(xch{c}.sha) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null",
             f"meas tran quiet{c} max v(hit{c}) from={PULSE_START - 10e-9:.4g} to={PULSE_START:.4g} > /dev/null",
-            f"meas tran top{c} max v(hit{c}) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null",
+            top_meas(c),
         ]
         values += [f"$&base{c}", f"$&peak{c}", f"$&quiet{c}", f"$&top{c}"]
     return lines + [f"echo {' '.join(values)} > {name}.txt"]
@@ -164,7 +171,7 @@ def search_run(low, high, half, name):
     lines += inject([f"$middle{c}" for c in range(CHANNELS)])
     for c in range(CHANNELS):
         lines += [
-            f"meas tran top{c} max v(hit{c}) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null",
+            top_meas(c),
             f"let fired = top{c} gt {half:.6g}",
             f"let bound = fired*$middle{c} + (1 - fired)*$high{c}",
             f"set high{c} = $&bound",

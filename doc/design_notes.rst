@@ -185,3 +185,27 @@ Benches and sequencer
   cells, where a plain deck cannot place a series probe. The loop bench is a
   command that breaks each loop at the gate of the device that closes it in a
   copy of the cell netlist and runs both injections there.
+- The trim bench took 30.0 minutes for the three tt samples side by side
+  (81 minutes of processor time), 9 of them in the pedestal scan and 13 in
+  the two fire searches of sample 1. Each fire transient was held to 200 ps
+  steps (397 time points, 30 s). At 500 ps it takes 178 points and 16 s, and
+  the 1 fC peaks of all 16 channels rise by 0.06 to 0.10 mV alike (one
+  transient of tt sample 1, run by hand both ways). In the scan, every bit
+  change whose trim-DAC inverter swings within one ramp point falls back to
+  gmin stepping; ramping over 8 of the 16 points of a code instead of 4 cut
+  these from 18 to 14 and the scan-only run of tt sample 1 from 10.1 to 9.0
+  minutes, moving the pedestals by 0.05 mV rms with the same picked codes.
+  Halving the points of a code made it worse (27 fallbacks and still
+  running after 10 minutes), and more iterations a point (itl2 of 200 or
+  1000) made the scan slower too. The three tt samples now take 26.7 minutes
+  (72 minutes of processor time) and give 0.0199 to 0.0252 fC after trim,
+  against 0.0199 to 0.0253 fC before.
+
+Project plumbing
+----------------
+
+- The first CI run of the channel ended in SIGNOFF OPEN, yet .ci/run failed
+  it: its check accepted only a bare ``SIGNOFF OPEN`` line, while signoff
+  writes the configuration and its reasons after the verdict. The check now
+  reads the verdict word at the head of the line and wants one verdict for
+  each configuration.
