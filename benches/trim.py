@@ -38,7 +38,7 @@ GAIN_GUESS = 0.085
 STEP_GUESS = -2.3e-3  # pedestal step per code
 WINDOW = 0.05  # disc offset and the spread of the trim step across corners
 POINTS_PER_CODE = 16  # a power of two keeps the swept value exact
-RAMP_SHARE = 0.5  # 8 ramp points of 0.15 V on a bit, 8 swept points 12.5 mV apart
+RAMP_SHARE = 0.5  # 8 ramp points of VDDD/8 on a bit, 8 swept points 12.5 mV apart
 PROBE = "20k"
 PROBE_LEVEL = 0.2
 

@@ -22,7 +22,8 @@ def limit_text(row):
     return f"{text} {row.get('unit', '')}".strip()
 
 
-STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<state>met|missed|not measured)[^:]*: (?P<text>.*)$")
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<state>met|missed|not measured|measured)[^:]*: (?P<text>.*)$")
+RANGE = re.compile(r"(?P<count>\d+) values from (?P<low>\S+) to (?P<high>\S+)$")
 
 
 def outcomes(report):
@@ -40,7 +41,9 @@ def outcomes(report):
     for note in spec.get("notes", []):
         match = STRETCH.match(note)
         if match:
-            found[match.group("name")] = ("stretch, " + match.group("state"), match.group("text"))
+            # A row with no limit is measured and printed, neither met nor missed.
+            state = "printed" if match.group("state") == "measured" else match.group("state")
+            found[match.group("name")] = ("stretch, " + state, match.group("text"))
     return found
 
 
@@ -56,6 +59,11 @@ def table(report, limits, run):
         match = ITEM.match(text)
         worst = match.group("value") if match else "not measured"
         where = match.group("where").split()[0] if match else ""
+        spread = RANGE.search(text)
+        if match and spread and "min" not in row and "max" not in row:
+            # With no limit there is no worst value: give the range over every run.
+            worst = f"{spread.group('low')} to {spread.group('high')}"
+            where = f"{spread.group('count')} runs"
         netlist = "schematic" if match else ""
         lines.append(f"| {name} | {limit_text(row)} | {worst} | {where} | {state} | {netlist} | {run} |")
     return "\n".join(lines)

@@ -39,39 +39,33 @@ Rows of the logic and the model are pending until those parts exist, and
 
 | Row | Limit | Worst | Corner | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| enc | at most 900 e | 656.091 | ss_hot | met | schematic | CI, clean clone, 2026-12-21 |
-| enc_typ | at most 700 e | 586.572 | tt | stretch, met | schematic | CI, clean clone, 2026-12-21 |
-| peaking | at least 18, at most 30 ns | 29.383 | ss_hot | met | schematic | CI, clean clone, 2026-12-21 |
-| gain | at least 60, at most 110 mV/fC | 103.959 | ss_cold | met | schematic | CI, clean clone, 2026-12-21 |
-| walk | at most 16 ns | 11.693 | ss_hot | met | schematic | CI, clean clone, 2026-12-21 |
-| thr_disp | at most 0.05 fC | 0.0273 | ss_hot | met at tt and ss_hot | schematic | CI, clean clone, 2026-12-21 |
-| thr_pre | none, printed fC | 0.1228 | ss_hot | stretch, printed | schematic | CI, clean clone, 2026-12-21 |
-| inj_1fc | at most 15 % | 10.6519 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
-| inj_4fc | at most 15 % | 10.664 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
-| inj_step | at most 0.05 fC | 0.0438252 | ss_hot | met | schematic | CI, clean clone, 2026-12-21 |
-| inj_full_scale | at least 8 fC | 9.1109 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
-| power | at most 0.65 mW | 0.406515 | tt | met | schematic | CI, clean clone, 2026-12-21 |
-| hit_typ | at most 0 hits | 0 | tt | met | schematic | CI, clean clone, 2026-12-21 |
-| hit | at most 0 hits | 0 | tt | met | schematic | CI, clean clone, 2026-12-21 |
-| pm_preamp | at least 45 deg | 71.45 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
-| pm_booster | at least 45 deg | 91.23 | ss_cold | met | schematic | CI, clean clone, 2026-12-21 |
-| pm_shaper | at least 45 deg | 46.45 | ff_cold | met | schematic | CI, clean clone, 2026-12-21 |
-| pm_injref | at least 45 deg | 81.37 | ss_cold | met | schematic | CI, clean clone, 2026-12-21 |
-| model_peak | at most 5 % | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
-| model_lin | at most 5 % | not measured |  | stretch, not measured |  | CI, clean clone, 2026-12-21 |
-| seq_bench | at most 0 checks | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
-| seq_reset | at most 0 outputs | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
-| flow_route | at most 0 violations | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
-| flow_setup_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
-| flow_hold_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
-| flow_setup_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
-| flow_hold_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-21 |
-
-The trim rows hold tt and ss_hot only. In that run the ff_cold samples gave
-0.018 and 0.021 fC (the third was cut short), and the ss_cold samples hit the
-30-minute run limit while every core was busy, so that run ended in SIGNOFF
-FAIL. The limit of the trim bench is now 90 minutes. The table was taken from
-the run's own logs, not from its report.
+| enc | at most 900 e | 656.091 | ss_hot | met | schematic | CI, clean clone, 2026-12-22 |
+| enc_typ | at most 700 e | 586.572 | tt | stretch, met | schematic | CI, clean clone, 2026-12-22 |
+| peaking | at least 18, at most 30 ns | 29.383 | ss_hot | met | schematic | CI, clean clone, 2026-12-22 |
+| gain | at least 60, at most 110 mV/fC | 103.959 | ss_cold | met | schematic | CI, clean clone, 2026-12-22 |
+| walk | at most 16 ns | 11.693 | ss_hot | met | schematic | CI, clean clone, 2026-12-22 |
+| thr_disp | at most 0.05 fC | 0.02745 | ss_hot | met | schematic | CI, clean clone, 2026-12-22 |
+| thr_pre | none, printed fC | 0.06062 to 0.1228 | 12 runs | stretch, printed | schematic | CI, clean clone, 2026-12-22 |
+| inj_1fc | at most 15 % | 10.6519 | ff_cold | met | schematic | CI, clean clone, 2026-12-22 |
+| inj_4fc | at most 15 % | 10.664 | ff_cold | met | schematic | CI, clean clone, 2026-12-22 |
+| inj_step | at most 0.05 fC | 0.0438252 | ss_hot | met | schematic | CI, clean clone, 2026-12-22 |
+| inj_full_scale | at least 8 fC | 9.1109 | ff_cold | met | schematic | CI, clean clone, 2026-12-22 |
+| power | at most 0.65 mW | 0.406515 | tt | met | schematic | CI, clean clone, 2026-12-22 |
+| hit_typ | at most 0 hits | 0 | tt | met | schematic | CI, clean clone, 2026-12-22 |
+| hit | at most 0 hits | 0 | tt | met | schematic | CI, clean clone, 2026-12-22 |
+| pm_preamp | at least 45 deg | 71.45 | ff_cold | met | schematic | CI, clean clone, 2026-12-22 |
+| pm_booster | at least 45 deg | 91.61 | ss_cold | met | schematic | CI, clean clone, 2026-12-22 |
+| pm_shaper | at least 45 deg | 46.45 | ff_cold | met | schematic | CI, clean clone, 2026-12-22 |
+| pm_injref | at least 45 deg | 81.37 | ss_cold | met | schematic | CI, clean clone, 2026-12-22 |
+| model_peak | at most 5 % | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
+| model_lin | at most 5 % | not measured |  | stretch, not measured |  | CI, clean clone, 2026-12-22 |
+| seq_bench | at most 0 checks | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
+| seq_reset | at most 0 outputs | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
+| flow_route | at most 0 violations | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
+| flow_setup_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
+| flow_hold_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
+| flow_setup_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
+| flow_hold_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
 
 <!-- end of results -->
 
@@ -104,6 +98,7 @@ make test    # everything from source, unit tests, signoff run on each configura
 ```
 
 `make` prints the gain, the peaking time and whether a 2 fC pulse fired at
-tt. `signoff sim signoff/ketfe.toml BENCH --corner tt` runs one bench while
+tt. `make test` took 72 minutes on 8 cores in the clean-clone CI run of
+2026-12-22, most of it in the trim bench. `signoff sim signoff/ketfe.toml BENCH --corner tt` runs one bench while
 designing. Design decisions and failures are in `doc/design_notes.rst`, and
 the review findings with their tests in `doc/design_review.rst`.
