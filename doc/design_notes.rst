@@ -185,7 +185,8 @@ Benches and sequencer
   cells, where a plain deck cannot place a series probe. The loop bench is a
   command that breaks each loop at the gate of the device that closes it in a
   copy of the cell netlist and runs both injections there.
-- The trim bench took 30.0 minutes for the three tt samples side by side
+- In signoff sim at tt on 2026-12-22 the trim bench took 30.0 minutes for
+  the three samples side by side
   (81 minutes of processor time), 9 of them in the pedestal scan and 13 in
   the two fire searches of sample 1. Each fire transient was held to 200 ps
   steps (397 time points, 30 s). At 500 ps it takes 178 points and 16 s, and
