@@ -14,11 +14,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl channel test signoff unit clean
+.PHONY: all build netlists rtl layout layout-png channel test signoff unit clean
 
 all: channel
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,26 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; rm -f $@; exit 1; }
 	@! grep -qi 'error\|not found' build/netlist/$*.log || { cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+# LAYOUT
+# Magic writes each block's GDS from its script, then scripts/gds_marks.py adds
+# the resistor marker layers that Magic leaves out.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := disc_pair booster preamp
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl scripts/gds_marks.py
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && GDS=../$*.raw.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/$*.tcl >../$*.log 2>&1 </dev/null
+	@grep -q '^AREA ' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) scripts/gds_marks.py build/layout/$*.raw.gds $@
+
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py $(foreach d,$(DRAWN),build/layout/$(d).gds doc/layout_$(d).png)
 
 channel: build
 	signoff sim signoff/ketfe.toml pulse --corner tt

@@ -34,11 +34,3 @@ C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=IBDISC}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=IBDISC}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 0 220 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-T {wire, pair sources} 40 200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 190 0 0 {name=l17 lab=TAIL}
-C {lab_pin.sym} 0 250 0 0 {name=l18 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 420 220 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-T {bias line to disc_stage} 460 200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 190 0 0 {name=l19 lab=IBDISC}
-C {lab_pin.sym} 420 250 0 0 {name=l20 lab=VSSA}
