@@ -98,21 +98,6 @@ C {lab_pin.sym} 1780 720 0 0 {name=l54 lab=VCB}
 C {lab_pin.sym} 1820 750 0 1 {name=l55 lab=VSSA}
 C {lab_pin.sym} 1820 720 0 1 {name=l56 lab=VSSA}
 T {input cascode gate diode} 1860 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=CF model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 930 0 0 {name=l57 lab=F}
-C {lab_pin.sym} 0 990 0 0 {name=l58 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 600 960 0 0 {name=COUT model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 930 0 0 {name=l59 lab=OUT}
-C {lab_pin.sym} 600 990 0 0 {name=l60 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 960 0 0 {name=CDB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 930 0 0 {name=l61 lab=DB}
-C {lab_pin.sym} 1200 990 0 0 {name=l62 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1800 960 0 0 {name=CSP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 930 0 0 {name=l63 lab=SP}
-C {lab_pin.sym} 1800 990 0 0 {name=l64 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CNBIAS model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l65 lab=NBIAS}
-C {lab_pin.sym} 0 1230 0 0 {name=l66 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CFNB model=cap_cmim w=25u l=25u spiceprefix=X m=1}
 C {lab_pin.sym} 600 1170 0 0 {name=l67 lab=NBIAS}
 C {lab_pin.sym} 600 1230 0 0 {name=l68 lab=VSSA}
@@ -125,6 +110,3 @@ C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=CFPB model=cap_cmim w=25u l=25u s
 C {lab_pin.sym} 1800 1170 0 0 {name=l71 lab=PBF}
 C {lab_pin.sym} 1800 1230 0 0 {name=l72 lab=VDDA}
 T {MPS gate decoupling. MPS runs undegenerated in weak inversion, so its gate noise goes straight into OUT} 1860 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1440 0 0 {name=CPBF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1410 0 0 {name=l73 lab=PBF}
-C {lab_pin.sym} 0 1470 0 0 {name=l74 lab=VSSA}
