@@ -162,7 +162,8 @@ proc drop {name x y1 {start m3}} {
     set hi [expr {max($y1, $y2)}]
     foreach other $::drops {
         lassign $other onet ox olo ohi
-        if {$onet ne $net && abs($ox - $x) < 0.51 && $lo < $ohi + 0.51 && $olo < $hi + 0.51} {
+        set dx [expr {abs($ox - $x)}]
+        if {($onet ne $net || $dx >= 0.3) && $dx < 0.51 && $lo < $ohi + 0.51 && $olo < $hi + 0.51} {
             error "drop of $net at x=$x y=$lo..$hi meets $onet at x=$ox y=$olo..$ohi"
         }
     }
@@ -195,13 +196,13 @@ proc tracks {} {
 
 # RESISTORS
 # A bank of nseg straight segments in series, drawn side by side from x0 with
-# their heads at ytop (top) and ytop - l - 0.86 (bottom). The two ends of the
-# chain are the top heads of the first and last segment, so nseg is even.
-# Returns the x of both ends; the head's M2 pad is centred 0.15 below ytop.
+# their heads at ytop and ytop - l - 0.86. Both ends of the chain are on the
+# side named by ends (top or bottom), so nseg is even. Returns the x of both
+# ends.
 
 set marks {}
 
-proc resbank {inst type x0 ytop w l nseg} {
+proc resbank {inst type x0 ytop w l nseg {ends top}} {
     box values 0um 0um 0um 0um
     magic::gencell sg13g2::$type $inst w $w l $l nx $nseg m 1 bar 0 guard 0 vias 0 doports 0
     select cell $inst
@@ -211,8 +212,9 @@ proc resbank {inst type x0 ytop w l nseg} {
     select clear
     set pitch [expr {$w + 0.48}]
     set ybot [expr {$ytop - $l - 0.86}]
+    set first [expr {$ends eq "top" ? 0 : 1}]
     for {set k 0} {$k < $nseg - 1} {incr k} {
-        set y [expr {$k % 2 == 0 ? $ybot + 0.19 : $ytop - 0.19}]
+        set y [expr {$k % 2 == $first ? $ybot + 0.19 : $ytop - 0.19}]
         set xa [expr {$x0 + $k * $pitch + 0.02}]
         set xb [expr {$x0 + ($k + 1) * $pitch + $w - 0.02}]
         rect m1 $xa [expr {$y - 0.145}] $xb [expr {$y + 0.145}]
@@ -221,13 +223,22 @@ proc resbank {inst type x0 ytop w l nseg} {
     return [list [expr {$x0 + $w / 2.0}] [expr {$x0 + ($nseg - 1) * $pitch + $w / 2.0}]]
 }
 
-# Brings a resistor end at the top head up to M3; a drop starts 0.56 above ytop
+# Brings a resistor end at a top head up to M3; a drop starts 0.56 above ytop
 proc headvia {x ytop} {
     set y [expr {$ytop - 0.19}]
     via1 $x $y
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.5}]
     via2 $x [expr {$y + 0.35}]
     rect m3 [expr {$x - 0.15}] [expr {$y + 0.2}] [expr {$x + 0.15}] [expr {$y + 0.9}]
+}
+
+# The same at a bottom head; a drop starts 0.56 below ybot
+proc footvia {x ybot} {
+    set y [expr {$ybot + 0.19}]
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via2 $x [expr {$y - 0.35}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.9}] [expr {$x + 0.15}] [expr {$y - 0.2}]
 }
 
 # CAPACITORS

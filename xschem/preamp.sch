@@ -114,27 +114,6 @@ C {lab_pin.sym} 1780 960 0 0 {name=l64 lab=VC}
 C {lab_pin.sym} 1820 990 0 1 {name=l65 lab=VSSA}
 C {lab_pin.sym} 1820 960 0 1 {name=l66 lab=VSSA}
 T {cascode gate diode, sets M1 drain near 0.22 V} 1860 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CIN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l67 lab=IN}
-C {lab_pin.sym} 0 1230 0 0 {name=l68 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CD1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l69 lab=D1}
-C {lab_pin.sym} 600 1230 0 0 {name=l70 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CX model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l71 lab=X}
-C {lab_pin.sym} 1200 1230 0 0 {name=l72 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=COUT model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 1170 0 0 {name=l73 lab=OUT}
-C {lab_pin.sym} 1800 1230 0 0 {name=l74 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 0 1440 0 0 {name=CPB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1410 0 0 {name=l75 lab=PB}
-C {lab_pin.sym} 0 1470 0 0 {name=l76 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 600 1440 0 0 {name=CPE model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 1410 0 0 {name=l77 lab=PE}
-C {lab_pin.sym} 600 1470 0 0 {name=l78 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 1440 0 0 {name=CVC model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 1410 0 0 {name=l79 lab=VC}
-C {lab_pin.sym} 1200 1470 0 0 {name=l80 lab=VSSA}
 C {sg13g2_pr/rhigh.sym} 1800 1440 0 0 {name=RFPE w=0.5u l=200u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1410 0 0 {name=l81 lab=PE}
 C {lab_pin.sym} 1800 1470 0 0 {name=l82 lab=PEF}
@@ -159,12 +138,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 1920 0 0 {name=CFVC model=cap_cmim w=25u l=25u spic
 C {lab_pin.sym} 0 1890 0 0 {name=l91 lab=VCF}
 C {lab_pin.sym} 0 1950 0 0 {name=l92 lab=VSSA}
 T {cascode gate decoupling. D1 is not a stiff node, so noise on VC turns into current at X} 60 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1920 0 0 {name=CPEF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 1890 0 0 {name=l93 lab=PEF}
-C {lab_pin.sym} 600 1950 0 0 {name=l94 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 1920 0 0 {name=CPBF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 1890 0 0 {name=l95 lab=PBF}
-C {lab_pin.sym} 1200 1950 0 0 {name=l96 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1800 1920 0 0 {name=CVCF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 1890 0 0 {name=l97 lab=VCF}
-C {lab_pin.sym} 1800 1950 0 0 {name=l98 lab=VSSA}
