@@ -142,40 +142,41 @@ headvia $b 11.0
 drop IN $a 11.56
 drop F $b 11.56
 
-lassign [resbank r2 rppd 53.0 11.0 0.5 38.875 8] a b
+lassign [resbank r2 rppd 53.0 11.0 0.5 31.1 10] a b
 headvia $a 11.0
 headvia $b 11.0
 drop OUT $a 11.56
 drop F $b 11.56
 
-lassign [resbank rn rhigh 62.5 11.0 0.5 25 8] a b
+lassign [resbank rn rhigh 64.5 11.0 0.5 25 8] a b
 headvia $a 11.0
 headvia $b 11.0
 drop IBAMP $a 11.56
 drop NBIAS $b 11.56
 
-lassign [resbank rfpb rhigh 72.0 11.0 0.5 25 8] a b
+lassign [resbank rfpb rhigh 74.0 11.0 0.5 25 8] a b
 headvia $a 11.0
 headvia $b 11.0
 drop PB $a 11.56
 drop PBF $b 11.56
 
 # CAPACITORS
-# Top plate first: CFNB on NBIAS, CFPB on PBF, C2 on F
-lassign [mim cfnb 110.0 -1.8 25 25] xt yt xb yb
+# Top plate first: CFNB on NBIAS and CFPB on PBF beside the PMOS row, C2 on F
+# next to R2
+lassign [mim cfnb 51.0 38.0 25 25] xt yt xb yb
 drop NBIAS $xt $yt m4
 drop VSSA $xb $yb m4
 
-lassign [mim cfpb 141.0 -1.8 25 25] xt yt xb yb
+lassign [mim cfpb 82.0 38.0 25 25] xt yt xb yb
 drop PBF $xt $yt m4
 drop VDDA $xb $yb m4
 
-lassign [mim c2 88.0 5.0 6.4 6.4] xt yt xb yb
+lassign [mim c2 90.0 5.0 6.4 6.4] xt yt xb yb
 drop F $xt $yt m4
 drop OUT $xb $yb m4
 
 # SUBSTRATE RING, tied to VSSA
-tapring -0.9 -30.5 158.5 11.6
+tapring -0.9 -22.5 97.5 11.6
 stack13 -0.9 -1.8
 hwire m3 -1.8 -0.5 2.0
 
@@ -187,8 +188,8 @@ tracks
 # PORTS
 pin IN m3 50.0 18.95 50.5 19.25
 pin OUT m3 53.0 17.15 53.5 17.45
-pin IBAMP m3 62.5 12.95 63.0 13.25
-pin NBIAS m3 69.4 12.35 69.9 12.65
+pin IBAMP m3 64.5 12.95 65.0 13.25
+pin NBIAS m3 71.4 12.35 71.9 12.65
 pin VDDA m3 10.0 [expr {$yp + 11.35}] 10.5 [expr {$yp + 11.65}]
 pin VSSA m3 30.0 -1.95 30.5 -1.65
 

@@ -31,13 +31,13 @@ set yr 35.0     ;# bottom of the load resistors
 
 # FEEDBACK NETWORK
 # Rf and Cf sit left of M1, so that IN stays a short line
-lassign [resbank rf rhigh -13.0 11.0 1 36.5 2] a b
+lassign [resbank rf rhigh -13.0 11.0 1 18.25 4] a b
 headvia $a 11.0
 headvia $b 11.0
 drop OUT $a 11.56
 drop IN $b 11.56
 
-lassign [mim cf -6.0 4.0 4.5 4.5] xt yt xb yb
+lassign [mim cf -4.5 4.0 4.5 4.5] xt yt xb yb
 drop OUT $xt $yt m4
 drop IN $xb $yb m4
 
@@ -47,7 +47,7 @@ set m1 [mos m1 sg13_lv_nmos 7.95 5.0 10 0.4 20]
 set gates {}
 for {set i 0} {$i < 20} {incr i} {lappend gates $i}
 gatewire $m1 $gates 10.9
-hwire m3 10.9 -9.55 [gx $m1 0]
+hwire m3 10.9 -8.06 [gx $m1 0]
 set even {}
 set odd {}
 for {set k 0} {$k <= 20} {incr k 2} {lappend even $k}
@@ -229,22 +229,24 @@ foreach {name x0 from to} {
 lassign [mim cfvc 112.0 -1.8 25 25] xt yt xb yb
 drop VCF $xt $yt m4
 drop VSSA $xb $yb m4
-lassign [mim cfpe 143.0 -1.8 25 25] xt yt xb yb
+
+# The load gate filters sit above the top tracks, beside the load resistors
+lassign [mim cfpe 76.0 47.0 25 25] xt yt xb yb
 drop PEF $xt $yt m4
 drop VDDA $xb $yb m4
-lassign [mim cfpb 174.0 -1.8 25 25] xt yt xb yb
+lassign [mim cfpb 107.0 47.0 25 25] xt yt xb yb
 drop PBF $xt $yt m4
 drop VDDA $xb $yb m4
 
 # SUBSTRATE RING, tied to VSSA
-tapring -14.0 -27.5 190.0 14.2
+tapring -14.0 -16.0 128.5 14.2
 stack13 -14.0 -1.8
 
 shield VSSA#1 -13.5 60.0
 tracks
 
 # PORTS
-pin IN m3 -10.0 10.75 -9.5 11.05
+pin IN m3 -7.0 10.75 -6.5 11.05
 pin OUT m3 10.0 18.35 10.5 18.65
 pin IBPRE m3 28.0 12.95 28.5 13.25
 pin VDDA m3 10.0 30.65 10.5 30.95

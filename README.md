@@ -30,7 +30,9 @@ are hand-written SPICE subcircuits. The sequencer is SystemVerilog in `rtl/`.
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire
-loads, because no block is drawn yet. The worst value over the corners, the
+loads, in the run named in each row. The preamp, the booster and the
+disc_pair have since been drawn (`layout/`, pictures in `doc/`), and the
+channel's benches now simulate their extracted netlists. The worst value over the corners, the
 leakage values and the mismatch samples of each row is given with its corner.
 Rows of the logic and the model are pending until those parts exist, and
 `signoff/pending` gives the reason for each.
@@ -88,12 +90,13 @@ Rows of the logic and the model are pending until those parts exist, and
 ## Use
 
 The project needs `signoff`, the group's sign-off command, besides ngspice 45,
-xschem, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Its last line
+xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list, `signoff/pending`, which CI prints.
 
 ```
 make         # netlists, sequencer, and the pulse bench at the typical corner
+make layout  # GDS of the drawn blocks (preamp, booster, disc_pair) in build/layout/
 make test    # everything from source, unit tests, signoff run on each configuration
 ```
 
