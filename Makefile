@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl channel test signoff unit clean
+.PHONY: all build netlists rtl channel test signoff unit crossings clean
 
 all: channel
 
@@ -49,6 +49,19 @@ signoff: build
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: clean build unit signoff
+
+# Crossings of the specification's ranges, outside CI: each block's short
+# benches once at each corner of benches/crossings.toml.
+CROSSINGS := slow_cold_typ fast_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := pulse walk noise disc inject loop oppoint power
+
+crossings: build
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$bench.$$corner.log; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner >$$log 2>&1 || status=1; \
+	  grep -E "^($$bench|row) " $$log || { echo "$$bench $$corner: no result, see $$log"; status=1; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ xbh hit_a hit vddd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xdut.sha) v(vth) v(hit) v(strobe)
-tran 0.2n 23u
+tran 0.2n 23u 0 0.5n
 meas tran pedestal find v(xdut.sha) at=290n
 meas tran threshold find v(vth) at=900n
 let amp_1fc_mv = (threshold - pedestal) * 1000

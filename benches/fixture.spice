@@ -2,7 +2,7 @@
 
 * SETTINGS
 * Mid trim code 16 gives no offset.
-.param ib_pre=5u ib_amp=5u ib_disc=4u ib_trim=2u ib_inj=2u vinjref=0.2048
+.param ib_pre=5u ib_amp=5u ib_disc=4u ib_trim=2u ib_inj=2u vinjref=0.184
 
 * Sensor pulses are 2 ns long with 0.2 ns edges, so 1 fC is 1.8 ns at i1fc.
 .param i1fc={1e-15/1.8e-9}

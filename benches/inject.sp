@@ -1,6 +1,6 @@
 Ketfe injector charge per code into the preamplifier input
 .param cdet=5p ileak=0
-.param vinjref=0.2048 ibinj=2u ibpre=5u ibamp=5u
+.param vinjref=0.184 ibinj=2u ibpre=5u ibamp=5u
 
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
@@ -47,58 +47,94 @@ xbuf5 inj5 code5 vddd 0 sg13g2_buf_1
 xbuf6 inj6 code6 vddd 0 sg13g2_buf_1
 xbuf7 inj7 code7 vddd 0 sg13g2_buf_1
 
-* SEQUENCE
-* Codes 0 1 24 25 99 100 127 128 254 255, each set 0.3 us after a STROBE rise.
-* STROBE is low for 1.1 us in every 1.5 us and rises at 3.2 us + k 1.5 us.
+* CODE SWEEP
+* With STROBE low the codes count from 0 to 255, one every 40 ns from
+* 100 ns, so N takes the level of every code. Each bit is a burst of pulses
+* that ends with the sweep at 10.34 us. A 20 ns slot left the levels up to
+* 0.1 LSB short of settled after the large carries.
 vtest test_en_src 0 {vddd}
-vstrobe strobe_src 0 pulse({vddd} 0 2.1u 1n 1n 1.1u 1.5u)
-vc0 code0 0 pwl(0 0 3.5u 0 3.501u {vddd} 5u {vddd} 5.001u 0 6.5u 0 6.501u {vddd} 9.5u {vddd} 9.501u 0
-+ 11u 0 11.001u {vddd} 12.5u {vddd} 12.501u 0 15.5u 0 15.501u {vddd})
-vc1 code1 0 pwl(0 0 8u 0 8.001u {vddd} 9.5u {vddd} 9.501u 0 11u 0 11.001u {vddd} 12.5u {vddd} 12.501u 0
-+ 14u 0 14.001u {vddd})
-vc2 code2 0 pwl(0 0 9.5u 0 9.501u {vddd} 12.5u {vddd} 12.501u 0 14u 0 14.001u {vddd})
-vc3 code3 0 pwl(0 0 5u 0 5.001u {vddd} 8u {vddd} 8.001u 0 11u 0 11.001u {vddd} 12.5u {vddd} 12.501u 0
-+ 14u 0 14.001u {vddd})
-vc4 code4 0 pwl(0 0 5u 0 5.001u {vddd} 8u {vddd} 8.001u 0 11u 0 11.001u {vddd} 12.5u {vddd} 12.501u 0
-+ 14u 0 14.001u {vddd})
-vc5 code5 0 pwl(0 0 8u 0 8.001u {vddd} 12.5u {vddd} 12.501u 0 14u 0 14.001u {vddd})
-vc6 code6 0 pwl(0 0 8u 0 8.001u {vddd} 12.5u {vddd} 12.501u 0 14u 0 14.001u {vddd})
-vc7 code7 0 pwl(0 0 12.5u 0 12.501u {vddd})
+vs0 code0 hold0 pulse(0 {vddd} 140n 1n 1n 39n 80n 128)
+vs1 code1 hold1 pulse(0 {vddd} 180n 1n 1n 79n 160n 64)
+vs2 code2 hold2 pulse(0 {vddd} 260n 1n 1n 159n 320n 32)
+vs3 code3 hold3 pulse(0 {vddd} 420n 1n 1n 319n 640n 16)
+vs4 code4 hold4 pulse(0 {vddd} 740n 1n 1n 639n 1280n 8)
+vs5 code5 hold5 pulse(0 {vddd} 1380n 1n 1n 1279n 2560n 4)
+vs6 code6 hold6 pulse(0 {vddd} 2660n 1n 1n 2559n 5120n 2)
+vs7 code7 hold7 pulse(0 {vddd} 5220n 1n 1n 5119n 10240n 1)
+
+* INJECTIONS
+* Codes 28, 111 and 255 (1, 4 fC and full scale at 0.184 V) are set while
+* STROBE is high, at 10.42, 11.92 and 13.42 us, and injected by the STROBE
+* rises at 11.62, 13.12 and 14.62 us after 1.1 us low.
+vh0 hold0 0 pwl(0 0 11.92u 0 11.921u {vddd})
+vh1 hold1 0 pwl(0 0 11.92u 0 11.921u {vddd})
+vh2 hold2 0 pwl(0 0 10.42u 0 10.421u {vddd})
+vh3 hold3 0 pwl(0 0 10.42u 0 10.421u {vddd})
+vh4 hold4 0 pwl(0 0 10.42u 0 10.421u {vddd} 11.92u {vddd} 11.921u 0 13.42u 0 13.421u {vddd})
+vh5 hold5 0 pwl(0 0 11.92u 0 11.921u {vddd})
+vh6 hold6 0 pwl(0 0 11.92u 0 11.921u {vddd})
+vh7 hold7 0 pwl(0 0 13.42u 0 13.421u {vddd})
+vstrobe strobe_src 0 pwl(0 0 10.37u 0 10.371u {vddd} 10.52u {vddd} 10.521u 0
++ 11.62u 0 11.621u {vddd} 12.02u {vddd} 12.021u 0 13.12u 0 13.121u {vddd} 13.52u {vddd} 13.521u 0
++ 14.62u 0 14.621u {vddd})
 
 .control
 set num_threads=1
-save meter
-tran 0.2n 17u 0 5n
+save meter v(xinj.n) v(vinjref_src)
+tran 0.2n 14.92u 0 5n
+
+* LEVEL OF N AT EVERY CODE
+* Read 2 ns before each slot ends.
+let level = vector(256)
+let code = 0
+while code < 256
+  let sample = mean(time le (138n + code * 40n)) * length(time) - 1
+  let level[code] = v(xinj.n)[sample]
+  let code = code + 1
+end
 
 * CHARGE ON EACH STROBE RISE
 * The window opens 20 ns before the edge and closes 250 ns after it, once the input has settled.
-compose codes values 0 1 24 25 99 100 127 128 254 255
+compose codes values 28 111 255
 let charge = codes * 0
 let total = v(meter) * 100f
 let k = 0
 while k < length(codes)
-  let rise = 3.2u + k * 1.5u
+  let rise = 11.62u + k * 1.5u
   let first = mean(time le (rise - 20n)) * length(time) - 1
   let last = mean(time le (rise + 250n)) * length(time) - 1
   let charge[k] = (total[last] - total[first]) * 1e15
   let k = k + 1
 end
+let stop = time[length(time) - 1]
+
+* STEPS
+* A code's charge is Cinj times the drop of N when the switch closes. The
+* full-scale injection calibrates that drop per volt of the open level, so
+* every carry of the sweep becomes a step in charge.
+let per_volt = charge[2] / (level[255] - level[0])
+let step = 0
+let worst = 0
+let code = 1
+while code < 256
+  let size = abs(level[code] - level[code - 1]) * per_volt
+  if size > step
+    let step = size
+    let worst = code
+  end
+  let code = code + 1
+end
 
 * FIGURES
-let nominal = codes * 0.04
-let err_1fc = 100 * abs(charge[3] - nominal[3]) / nominal[3]
-let err_4fc = 100 * abs(charge[5] - nominal[5]) / nominal[5]
-let steps = vector(5)
-let pair = 0
-while pair < 5
-  let steps[pair] = abs(charge[2 * pair + 1] - charge[2 * pair])
-  let pair = pair + 1
-end
-let step = vecmax(steps)
-let full_scale = charge[9]
-echo "charge by code (fC): $&charge"
-let stop = time[length(time) - 1]
-if stop > 16.99u
+* Nominal charge a code is Cinj (50 fF) times VINJREF over 256.
+let lsb = 50f * v(vinjref_src)[0] / 256 * 1e15
+let nominal = codes * lsb
+let err_1fc = 100 * abs(charge[0] - nominal[0]) / nominal[0]
+let err_4fc = 100 * abs(charge[1] - nominal[1]) / nominal[1]
+let full_scale = charge[2]
+echo "charge at codes 28 111 255 (fC): $&charge"
+echo "largest step into code $&worst"
+if stop > 14.9u
   echo "err_1fc_pct = $&err_1fc"
   echo "err_4fc_pct = $&err_4fc"
   echo "step_fc = $&step"

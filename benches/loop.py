@@ -7,15 +7,19 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from ketfe.loopgain import LoopError, break_loop, margins, return_ratio  # noqa: E402
+from ketfe.loopgain import LoopError, break_net, gate_fingers, margins, return_ratio  # noqa: E402
 
-# Each loop is broken at the gate of the device that closes it.
+# Each loop is broken at the gate net of the device that closes it: the input
+# device of the preamplifier and of the booster, the feedback pair's gate of the
+# shaper and the reference amplifier's feedback input. Every finger on that net
+# moves behind the probe, and the count must match the schematic's.
 LOOPS = [
-    ("preamp", "preamp", "XM1", 2, "xpre"),
-    ("booster", "booster", "XMI", 2, "xboo"),
-    ("shaper", "shaper", "XMF", 2, "xsha"),
-    ("injref", "injector", "XM2", 2, "xinj"),
+    ("preamp", "preamp", "IN", "xpre"),
+    ("booster", "booster", "F", "xboo"),
+    ("shaper", "shaper", "OD", "xsha"),
+    ("injref", "injector", "REF", "xinj"),
 ]
+SCHEMATICS = "build/netlist"
 
 DECK = """* Ketfe loop gain, {name} {run}
 .include {header}
@@ -84,10 +88,12 @@ def main():
     codes = "\n".join(f"rcode{bit} inj{bit} vddd 1k" for bit in range(8))
 
     failed = False
-    for name, cell, device, terminal, instance in LOOPS:
+    for name, cell, net, instance in LOOPS:
+        with open(os.path.join(root, SCHEMATICS, f"{cell}.spice")) as handle:
+            fingers = gate_fingers(handle.read(), cell, net)
         cells = os.path.join(folder, f"cells_{name}.spice")
         with open(cells, "w") as handle:
-            handle.write(break_loop(netlist, cell, device, terminal))
+            handle.write(break_net(netlist, cell, net, fingers))
         readings = {}
         for run_name, vac, iac in (("voltage", 1, 0), ("current", 0, 1)):
             data = os.path.join(folder, f"loop_{name}_{run_name}.txt")

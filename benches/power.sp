@@ -28,7 +28,7 @@ isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0)
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd)
-tran 1n 3u
+tran 1n 3u 0 5n
 let supply = -(i(vdda) * v(vdda) + i(vddd) * v(vddd))
 meas tran pavg avg supply from=1u to=3u
 let power = pavg * 1000

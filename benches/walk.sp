@@ -28,7 +28,7 @@ isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0
 .control
 set num_threads=1
 save v(xdut.sha) v(vth) v(hit)
-tran 0.1n 5u
+tran 0.1n 5u 0 0.5n
 meas tran pedestal find v(xdut.sha) at=290n
 meas tran threshold find v(vth) at=1.9u
 meas tran t_small when v(hit)=0.57 rise=1 from=2u to=2.2u

@@ -166,6 +166,33 @@ Charge injector
   onto a 100 fF bench capacitor with a current-controlled source, which gives
   the same charge at 5 ns and 1 ns steps.
 
+- The step row is judged on three mismatch samples at every corner, and the
+  inject bench now reads every carry: with STROBE low the codes count through
+  all 256 values, 40 ns each, and the level of N at each code, scaled by the
+  full-scale injection, gives every step in charge. A first try with a DC
+  sweep of the code through behavioural bit sources took 164 s a run and did
+  not converge at many codes. Slots of 20 ns left the levels up to 0.1 LSB
+  short after the large carries (40 and 80 ns slots agree within 25 uV).
+- With the 0.5/4 um units the largest step was 0.047 to 0.065 fC over the
+  three tt samples, above the specification's 0.05 fC, mostly at the 32, 64
+  and 128 carries. The units are now 0.5/16 um (four times the area, and more
+  gate drive for their current), so the steps are 0.038 to 0.044 fC at tt,
+  0.042 to 0.048 fC at ss_hot and ss_cold and 0.034 to 0.039 fC at ff_cold
+  (``signoff sim signoff/ketfe.toml inject`` at each corner, 2026-12-22, with
+  VINJREF at 0.184 V as below).
+- The longer units put four times the gate capacitance on the gate line, and
+  the reference amplifier took 4.6 us to wake instead of 0.64 us at tt, longer
+  than the 1.1 us for which the sequencer holds STROBE low before the first
+  injection. The amplifier's currents were raised four times (tail 8 uA), so
+  the injector settles to 0.1% within 0.97 us of TEST_EN at tt and 0.93 us at
+  ss_cold, at about 12 uA more in test mode only. The reference loop keeps 70 degrees
+  at ss_cold.
+- At the ss corners Cinj is 10% high, so with VINJREF at 0.2048 V the nominal
+  step is already 0.044 fC and mismatch had about 0.006 fC left. VINJREF is
+  now 0.184 V, which gives 0.0359 fC a code at 50 fF and 8.19 fC full scale
+  at ff_cold. The 1 and 4 fC codes are 28 and 111, and the burst harness
+  injects codes 14, 32, 35 and 56 (0.5, 1.15, 1.26 and 2.0 fC).
+
 Benches and sequencer
 ---------------------
 

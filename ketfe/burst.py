@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-LSB_FC = 0.04
+LSB_FC = 50e-15 * 0.184 / 256 * 1e15  # Cinj times VINJREF over 256
 THRESHOLD_FC = 1.0
 
 LINE = re.compile(r"^code (\d+) (?:count (\d+) burst (\d+)|timeout)$")

@@ -59,12 +59,17 @@ def margins(frequency, gain):
     }
 
 
-def break_loop(netlist, cell, device, terminal, probe_name="loop"):
-    """Move one device terminal of a cell onto a new node behind a probe.
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.IGNORECASE)
 
-    Returns the edited netlist. terminal counts the device's nodes from 1.
-    """
-    lines = netlist.splitlines()
+
+def _cell_lines(netlist, cell):
+    """Lines of a netlist with continuations joined, and the span of one subcircuit."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] = lines[-1] + " " + line[1:].strip()
+        else:
+            lines.append(line)
     start = None
     for index, line in enumerate(lines):
         words = line.split()
@@ -73,23 +78,63 @@ def break_loop(netlist, cell, device, terminal, probe_name="loop"):
             break
     if start is None:
         raise LoopError(f"no subcircuit {cell}")
-    end = None
     for index in range(start + 1, len(lines)):
         if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE):
-            end = index
-            break
-    if end is None:
-        raise LoopError(f"subcircuit {cell} has no .ends")
-    hits = [i for i in range(start + 1, end) if lines[i].split() and lines[i].split()[0].lower() == device.lower()]
-    if len(hits) != 1:
-        raise LoopError(f"device {device} found {len(hits)} times in {cell}")
-    words = lines[hits[0]].split()
-    if terminal < 1 or terminal >= len(words) - 1:
-        raise LoopError(f"device {device} has no terminal {terminal}")
-    net = words[terminal]
+            return lines, start, index
+    raise LoopError(f"subcircuit {cell} has no .ends")
+
+
+def _fingers(words):
+    count = 1.0
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() in ("ng", "m") and value:
+            try:
+                count *= float(value)
+            except ValueError:
+                raise LoopError(f"unreadable {key} in {' '.join(words)}") from None
+    return count
+
+
+def _gates_on(lines, start, end, net, terminal):
+    """Indices and finger counts of the MOS devices whose terminal sits on net."""
+    found = []
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if not words or not words[0].lower().startswith(("x", "m")):
+            continue
+        if not any(MOS_MODEL.match(word) for word in words[1:]):
+            continue
+        if terminal >= len(words) - 1:
+            raise LoopError(f"device {words[0]} has no terminal {terminal}")
+        if words[terminal].lower() == net.lower():
+            found.append((index, _fingers(words)))
+    return found
+
+
+def gate_fingers(netlist, cell, net, terminal=2):
+    """Fingers of every MOS device of a cell whose terminal (counted from 1) is on net."""
+    lines, start, end = _cell_lines(netlist, cell)
+    return sum(count for _, count in _gates_on(lines, start, end, net, terminal))
+
+
+def break_net(netlist, cell, net, fingers, terminal=2, probe_name="loop"):
+    """Move every MOS terminal of a cell that sits on net onto a new node behind a probe.
+
+    The other elements on net stay where they are. An extracted layout splits a
+    device into fingers and renames it, so the loop is found by net, and the
+    moved fingers must add up to the schematic's count.
+    """
+    lines, start, end = _cell_lines(netlist, cell)
+    found = _gates_on(lines, start, end, net, terminal)
+    moved = sum(count for _, count in found)
+    if not found or abs(moved - fingers) > 1e-9:
+        raise LoopError(f"{moved:g} fingers on {net} in {cell}, the schematic has {fingers:g}")
     node = f"{probe_name}_r"
-    words[terminal] = node
-    lines[hits[0]] = " ".join(words)
+    for index, _ in found:
+        words = lines[index].split()
+        words[terminal] = node
+        lines[index] = " ".join(words)
     probe = [
         f"v{probe_name} {node} {net} dc 0 ac {{{probe_name}_vac}}",
         f"i{probe_name} 0 {node} dc 0 ac {{{probe_name}_iac}}",

@@ -9,15 +9,15 @@ module ketfe_seq_cosim (
   localparam int CODES = 7;
   localparam logic [7:0] BURST = 8'd2;
 
-  // 0, 0.5, 1.16, 1.24, 2 fC and full scale at 0.04 fC a code; 1.16 fC sits
-  // just above the 1 fC threshold, where the crossing is late
+  // 0, 0.5, 1.15, 1.26, 2 fC and full scale at 0.0359 fC a code; 1.15 fC
+  // sits just above the 1 fC threshold, where the crossing is late
   function automatic logic [7:0] code_at(input integer position);
     case (position)
       0: code_at = 8'd0;
-      1: code_at = 8'd12;
-      2: code_at = 8'd29;
-      3: code_at = 8'd31;
-      4: code_at = 8'd50;
+      1: code_at = 8'd14;
+      2: code_at = 8'd32;
+      3: code_at = 8'd35;
+      4: code_at = 8'd56;
       5: code_at = 8'd255;
       default: code_at = 8'd0;
     endcase

@@ -3,8 +3,8 @@ import pytest
 from ketfe.burst import BurstLogError, count_errors, expected_hits, read_counts
 
 CLEAN = """code 0 count 0 burst 2
-code 12 count 0 burst 2
-code 29 count 2 burst 2
+code 14 count 0 burst 2
+code 32 count 2 burst 2
 code 255 count 2 burst 2
 code 0 count 0 burst 2
 end
@@ -16,14 +16,14 @@ def test_clean_scan_has_no_error():
 
 
 def test_threshold_side():
-    assert expected_hits(25, 4) == 0
-    assert expected_hits(26, 4) == 4
-    assert expected_hits(12, 4) == 0
+    assert expected_hits(27, 4) == 0
+    assert expected_hits(28, 4) == 4
+    assert expected_hits(14, 4) == 0
 
 
 def test_missing_and_extra_hits_both_count():
-    text = CLEAN.replace("code 29 count 2", "code 29 count 1").replace(
-        "code 12 count 0", "code 12 count 2")
+    text = CLEAN.replace("code 32 count 2", "code 32 count 1").replace(
+        "code 14 count 0", "code 14 count 2")
     assert count_errors(read_counts(text)) == 3
 
 
@@ -40,7 +40,7 @@ def test_timeout_misses_the_whole_burst():
 @pytest.mark.parametrize("text", [
     "",
     "code 0 count 0 burst 2\n",
-    "code 0 count 0 burst 2\ncode 12 count garbled\nend\n",
+    "code 0 count 0 burst 2\ncode 14 count garbled\nend\n",
     "code 0 count 3 burst 2\nend\n",
     "code 0 timeout\nend\n",
     "end\ncode 0 count 0 burst 2\n",

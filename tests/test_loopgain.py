@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ketfe.loopgain import LoopError, break_loop, margins, return_ratio
+from ketfe.loopgain import LoopError, break_net, gate_fingers, margins, return_ratio
 
 
 def probe_readings(forward_gain, z_forward, z_return):
@@ -62,26 +62,58 @@ def test_flat_or_short_gain_fails():
 
 NETLIST = """* cells
 .subckt amp IN OUT VSS
-XM1 OUT IN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM1 OUT IN VSS VSS sg13_lv_nmos w=2u l=1u ng=2 m=1
 XR1 OUT IN VSS rppd w=1u l=10u m=1 b=0
+XM2 OUT VSS IN VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 .ends amp
 """
 
+# The same amplifier as an extraction gives it: M1 in two renamed fingers,
+# one of them written over two lines.
+EXTRACTED = """* extracted
+.subckt amp IN OUT VSS
+X0 OUT IN VSS VSS sg13_lv_nmos w=1u l=1u
+X1 OUT in VSS VSS
++ sg13_lv_nmos w=1u l=1u
+X2 OUT IN VSS rppd w=1u l=10u
+X3 OUT VSS IN VSS sg13_lv_nmos w=1u l=1u
+.ends
+"""
 
-def test_break_loop_moves_one_terminal():
-    edited = break_loop(NETLIST, "amp", "XM1", 2)
+
+def test_gate_fingers_counts_mos_gates_only():
+    assert gate_fingers(NETLIST, "amp", "IN") == 2
+    assert gate_fingers(EXTRACTED, "amp", "IN") == 2
+    assert gate_fingers(NETLIST, "amp", "VSS") == 1
+
+
+def test_break_net_moves_every_finger_and_nothing_else():
+    edited = break_net(NETLIST, "amp", "IN", 2)
     assert "XM1 OUT loop_r VSS VSS" in edited
     assert "vloop loop_r IN dc 0 ac {loop_vac}" in edited
     assert "XR1 OUT IN VSS" in edited
+    assert "XM2 OUT VSS IN VSS" in edited
     assert edited.index("vloop") < edited.index(".ends")
+    extracted = break_net(EXTRACTED, "amp", "IN", 2)
+    assert "X0 OUT loop_r VSS VSS" in extracted
+    assert "X1 OUT loop_r VSS VSS sg13_lv_nmos" in extracted
+    assert "X2 OUT IN VSS rppd" in extracted
+    assert "X3 OUT VSS IN VSS" in extracted
 
 
-def test_break_loop_missing_parts_fail():
+def test_break_net_finger_count_must_match():
     with pytest.raises(LoopError):
-        break_loop(NETLIST, "other", "XM1", 2)
+        break_net(EXTRACTED, "amp", "IN", 3)
     with pytest.raises(LoopError):
-        break_loop(NETLIST, "amp", "XM9", 2)
+        break_net(EXTRACTED.replace("X1 OUT in", "X1 OUT n7"), "amp", "IN", 2)
+
+
+def test_break_net_missing_parts_fail():
     with pytest.raises(LoopError):
-        break_loop(NETLIST, "amp", "XM1", 9)
+        break_net(NETLIST, "other", "IN", 2)
     with pytest.raises(LoopError):
-        break_loop(NETLIST.replace(".ends amp", ""), "amp", "XM1", 2)
+        break_net(NETLIST, "amp", "NOWHERE", 2)
+    with pytest.raises(LoopError):
+        break_net(NETLIST.replace(".ends amp", ""), "amp", "IN", 2)
+    with pytest.raises(LoopError):
+        break_net(NETLIST.replace("ng=2", "ng=two"), "amp", "IN", 2)

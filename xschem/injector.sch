@@ -49,55 +49,55 @@ C {lab_pin.sym} 820 -30 0 1 {name=l18 lab=VDDA}
 C {lab_pin.sym} 780 0 0 0 {name=l19 lab=TEST_EN}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VDDA}
 T {parks PBIAS at VDDA when idle} 890 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MT l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l21 lab=TAIL}
 C {lab_pin.sym} 20 -630 0 1 {name=l22 lab=VDDA}
 C {lab_pin.sym} -20 -600 0 0 {name=l23 lab=PBIAS}
 C {lab_pin.sym} 20 -600 0 1 {name=l24 lab=VDDA}
-T {tail, 2 uA} 90 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 8 uA, wakes the gate line within 1 us} 90 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l25 lab=D1}
 C {lab_pin.sym} 20 -430 0 1 {name=l26 lab=TAIL}
 C {lab_pin.sym} -20 -400 0 0 {name=l27 lab=VINJREF}
 C {lab_pin.sym} 20 -400 0 1 {name=l28 lab=TAIL}
-T {input pair, 1 uA each in weak inversion. The well is tied to TAIL to keep headroom at a 0.2 V input.} 90 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M2 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 4 uA each in weak inversion. The well is tied to TAIL to keep headroom at a 0.2 V input.} 90 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M2 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 1 {name=l29 lab=D2}
 C {lab_pin.sym} 420 -430 0 1 {name=l30 lab=TAIL}
 C {lab_pin.sym} 380 -400 0 0 {name=l31 lab=REF}
 C {lab_pin.sym} 420 -400 0 1 {name=l32 lab=TAIL}
 T {sense of R1, matched to M1} 490 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M3 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l33 lab=D1}
 C {lab_pin.sym} 20 -170 0 1 {name=l34 lab=VSSA}
 C {lab_pin.sym} -20 -200 0 0 {name=l35 lab=D1}
 C {lab_pin.sym} 20 -200 0 1 {name=l36 lab=VSSA}
 T {load diode} 90 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=M4 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 1 {name=l37 lab=D2}
 C {lab_pin.sym} 420 -570 0 1 {name=l38 lab=VSSA}
 C {lab_pin.sym} 380 -600 0 0 {name=l39 lab=D2}
 C {lab_pin.sym} 420 -600 0 1 {name=l40 lab=VSSA}
 T {load diode} 490 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=M5 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l41 lab=P7}
 C {lab_pin.sym} 1220 -170 0 1 {name=l42 lab=VSSA}
 C {lab_pin.sym} 1180 -200 0 0 {name=l43 lab=D1}
 C {lab_pin.sym} 1220 -200 0 1 {name=l44 lab=VSSA}
 T {1:1 from M3} 1290 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M6 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l45 lab=GATE}
 C {lab_pin.sym} 1620 -170 0 1 {name=l46 lab=VSSA}
 C {lab_pin.sym} 1580 -200 0 0 {name=l47 lab=D2}
 C {lab_pin.sym} 1620 -200 0 1 {name=l48 lab=VSSA}
 T {1:1 from M4, output sink} 1690 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M7 l=2u w=3.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M7 l=8u w=14u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -570 0 1 {name=l49 lab=P7}
 C {lab_pin.sym} 1220 -630 0 1 {name=l50 lab=VDDA}
 C {lab_pin.sym} 1180 -600 0 0 {name=l51 lab=P7}
 C {lab_pin.sym} 1220 -600 0 1 {name=l52 lab=VDDA}
 T {DAC unit density, holds P7 near GATE to cancel the mirror offset} 1290 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=M8 l=2u w=3.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=M8 l=8u w=14u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -570 0 1 {name=l53 lab=GATE}
 C {lab_pin.sym} 1620 -630 0 1 {name=l54 lab=VDDA}
 C {lab_pin.sym} 1580 -600 0 0 {name=l55 lab=P7}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1620 -1030 0 1 {name=l58 lab=VDDA}
 C {lab_pin.sym} 1580 -1000 0 0 {name=l59 lab=TEST_EN}
 C {lab_pin.sym} 1620 -1000 0 1 {name=l60 lab=VDDA}
 T {turns the reference and the DAC off when idle} 1690 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=MREF l=4u w=64u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=MREF l=16u w=64u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -570 0 1 {name=l61 lab=REFX}
 C {lab_pin.sym} 2220 -630 0 1 {name=l62 lab=VDDA}
 C {lab_pin.sym} 2180 -600 0 0 {name=l63 lab=GATE}
@@ -128,12 +128,12 @@ T {R1, two segments equal to R2} 2240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2200 200 0 0 {name=R1B w=0.5e-6 l=75e-6 model=rsil body=VSSA spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 2200 170 0 0 {name=l71 lab=RMID}
 C {lab_pin.sym} 2200 230 0 0 {name=l72 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=MD0 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=MD0 l=16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -570 0 1 {name=l73 lab=DAC0}
 C {lab_pin.sym} 2820 -630 0 1 {name=l74 lab=VDDA}
 C {lab_pin.sym} 2780 -600 0 0 {name=l75 lab=GATE}
 C {lab_pin.sym} 2820 -600 0 1 {name=l76 lab=VDDA}
-T {bit 0, one unit, long for matching} 2890 -620 0 0 0.2 0.2 {}
+T {bit 0, one unit, 0.5/16 um for a step within 0.05 fC under mismatch} 2890 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=MS0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -270 0 1 {name=l77 lab=N}
 C {lab_pin.sym} 2820 -330 0 1 {name=l78 lab=DAC0}
@@ -160,7 +160,7 @@ T {code inverter} 2890 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 200 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3000 170 0 0 {name=l93 lab=INJB0}
 C {lab_pin.sym} 3000 230 0 0 {name=l94 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -600 0 0 {name=MD1 l=4u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -600 0 0 {name=MD1 l=16u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -570 0 1 {name=l95 lab=DAC1}
 C {lab_pin.sym} 3320 -630 0 1 {name=l96 lab=VDDA}
 C {lab_pin.sym} 3280 -600 0 0 {name=l97 lab=GATE}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 3320 400 0 1 {name=l114 lab=VDDA}
 C {sg13g2_pr/cap_cpara.sym} 3500 200 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3500 170 0 0 {name=l115 lab=INJB1}
 C {lab_pin.sym} 3500 230 0 0 {name=l116 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=MD2 l=4u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=MD2 l=16u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -570 0 1 {name=l117 lab=DAC2}
 C {lab_pin.sym} 3820 -630 0 1 {name=l118 lab=VDDA}
 C {lab_pin.sym} 3780 -600 0 0 {name=l119 lab=GATE}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 3820 400 0 1 {name=l136 lab=VDDA}
 C {sg13g2_pr/cap_cpara.sym} 4000 200 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4000 170 0 0 {name=l137 lab=INJB2}
 C {lab_pin.sym} 4000 230 0 0 {name=l138 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -600 0 0 {name=MD3 l=4u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -600 0 0 {name=MD3 l=16u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 -570 0 1 {name=l139 lab=DAC3}
 C {lab_pin.sym} 4320 -630 0 1 {name=l140 lab=VDDA}
 C {lab_pin.sym} 4280 -600 0 0 {name=l141 lab=GATE}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 4320 400 0 1 {name=l158 lab=VDDA}
 C {sg13g2_pr/cap_cpara.sym} 4500 200 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4500 170 0 0 {name=l159 lab=INJB3}
 C {lab_pin.sym} 4500 230 0 0 {name=l160 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -600 0 0 {name=MD4 l=4u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -600 0 0 {name=MD4 l=16u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 -570 0 1 {name=l161 lab=DAC4}
 C {lab_pin.sym} 4820 -630 0 1 {name=l162 lab=VDDA}
 C {lab_pin.sym} 4780 -600 0 0 {name=l163 lab=GATE}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 4820 400 0 1 {name=l180 lab=VDDA}
 C {sg13g2_pr/cap_cpara.sym} 5000 200 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 5000 170 0 0 {name=l181 lab=INJB4}
 C {lab_pin.sym} 5000 230 0 0 {name=l182 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -600 0 0 {name=MD5 l=4u w=16u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -600 0 0 {name=MD5 l=16u w=16u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5320 -570 0 1 {name=l183 lab=DAC5}
 C {lab_pin.sym} 5320 -630 0 1 {name=l184 lab=VDDA}
 C {lab_pin.sym} 5280 -600 0 0 {name=l185 lab=GATE}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 5320 400 0 1 {name=l202 lab=VDDA}
 C {sg13g2_pr/cap_cpara.sym} 5500 200 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 5500 170 0 0 {name=l203 lab=INJB5}
 C {lab_pin.sym} 5500 230 0 0 {name=l204 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -600 0 0 {name=MD6 l=4u w=32u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -600 0 0 {name=MD6 l=16u w=32u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 -570 0 1 {name=l205 lab=DAC6}
 C {lab_pin.sym} 5820 -630 0 1 {name=l206 lab=VDDA}
 C {lab_pin.sym} 5780 -600 0 0 {name=l207 lab=GATE}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 5820 400 0 1 {name=l224 lab=VDDA}
 C {sg13g2_pr/cap_cpara.sym} 6000 200 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 6000 170 0 0 {name=l225 lab=INJB6}
 C {lab_pin.sym} 6000 230 0 0 {name=l226 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -600 0 0 {name=MD7 l=4u w=64u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -600 0 0 {name=MD7 l=16u w=64u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 -570 0 1 {name=l227 lab=DAC7}
 C {lab_pin.sym} 6320 -630 0 1 {name=l228 lab=VDDA}
 C {lab_pin.sym} 6280 -600 0 0 {name=l229 lab=GATE}
