@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl channel test signoff unit crossings clean
+.PHONY: all build netlists rtl channel test signoff configs unit crossings clean
 
 all: channel
 
@@ -49,6 +49,9 @@ signoff: build
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: clean build unit signoff
+
+configs:
+	@echo $(CONFIGS)
 
 # Crossings of the specification's ranges, outside CI: each block's short
 # benches once at each corner of benches/crossings.toml.
