@@ -229,6 +229,27 @@ Benches and sequencer
   (72 minutes of processor time) and give 0.0199 to 0.0252 fC after trim,
   against 0.0199 to 0.0253 fC before.
 
+Extracted core
+--------------
+
+- preamp, booster and disc_pair are drawn and pass DRC, LVS and their own
+  rows in signoff/preamp.toml, signoff/booster.toml and signoff/disc_pair.toml
+  (signoff run of each, 2026-12-22). The channel configuration still
+  simulates their schematics, because the extracted netlists are too slow
+  for the channel benches as they stand.
+- The pulse bench at tt with a 0.3 ns largest step took 98 s on the
+  extracted core against 36 s on the schematics (hand runs of the signoff
+  deck, 2026-12-22). Magic writes 68 preamp transistors for the schematic's
+  13, 48 resistor segments for 9 and 470 capacitors. The extracted core gave
+  24.71 ns peaking and 86.1 mV/fC, the schematic without wire loads 23.85 ns
+  and 83.9 mV/fC.
+- Joining parallel fingers into multi-finger devices did not help. The run
+  took 106 s, and gain and peaking moved to 89.2 mV/fC and 23.92 ns, a shift
+  we have not explained, so the joined netlist was not used.
+- In the trim bench's 16-channel deck the idle operating point alone took
+  over 3 minutes of processor time a sample on the extracted core. The
+  channel rows stay on the schematics until the trim bench is cheap.
+
 Project plumbing
 ----------------
 
