@@ -88,13 +88,13 @@ C {lab_pin.sym} 1780 720 0 0 {name=l50 lab=NBIAS}
 C {lab_pin.sym} 1820 750 0 1 {name=l51 lab=VSSA}
 C {lab_pin.sym} 1820 720 0 1 {name=l52 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MF l=0.8u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l53 lab=L}
+C {lab_pin.sym} 20 930 0 1 {name=l53 lab=FL}
 C {lab_pin.sym} -20 960 0 0 {name=l54 lab=OD}
 C {lab_pin.sym} 20 990 0 1 {name=l55 lab=S2A}
 C {lab_pin.sym} 20 960 0 1 {name=l56 lab=VSSA}
-T {feedback pair, wide for tail headroom} 60 950 0 0 0.2 0.2 {}
+T {feedback pair, wide for tail headroom, drains on the cascode sources for swing} 60 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MR2 l=0.8u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 930 0 1 {name=l57 lab=R}
+C {lab_pin.sym} 620 930 0 1 {name=l57 lab=FR}
 C {lab_pin.sym} 580 960 0 0 {name=l58 lab=VBL}
 C {lab_pin.sym} 620 990 0 1 {name=l59 lab=S2B}
 C {lab_pin.sym} 620 960 0 1 {name=l60 lab=VSSA}
@@ -146,13 +146,13 @@ C {lab_pin.sym} 1180 1440 0 0 {name=l92 lab=NBIAS}
 C {lab_pin.sym} 1220 1470 0 1 {name=l93 lab=VSSA}
 C {lab_pin.sym} 1220 1440 0 1 {name=l94 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1440 0 0 {name=MPL l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=L}
+C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=FL}
 C {lab_pin.sym} 1780 1440 0 0 {name=l96 lab=L}
 C {lab_pin.sym} 1820 1410 0 1 {name=l97 lab=PL}
 C {lab_pin.sym} 1820 1440 0 1 {name=l98 lab=VDDA}
-T {mirror diode} 1860 1430 0 0 0.2 0.2 {}
+T {mirror input, sensed at L through MCL} 1860 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MPR l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1710 0 1 {name=l99 lab=R}
+C {lab_pin.sym} 20 1710 0 1 {name=l99 lab=FR}
 C {lab_pin.sym} -20 1680 0 0 {name=l100 lab=L}
 C {lab_pin.sym} 20 1650 0 1 {name=l101 lab=PR}
 C {lab_pin.sym} 20 1680 0 1 {name=l102 lab=VDDA}
@@ -177,18 +177,20 @@ C {lab_pin.sym} -20 1920 0 0 {name=l112 lab=NBIAS}
 C {lab_pin.sym} 20 1950 0 1 {name=l113 lab=VSSA}
 C {lab_pin.sym} 20 1920 0 1 {name=l114 lab=VSSA}
 T {output sink, 10 uA} 60 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1920 0 0 {name=CC model=cap_cmim w=3.2u l=3.2u spiceprefix=X m=1}
-C {lab_pin.sym} 600 1890 0 0 {name=l115 lab=R}
+C {sg13g2_pr/cap_cmim.sym} 600 1920 0 0 {name=CC model=cap_cmim w=4.3u l=4.3u spiceprefix=X m=1}
+C {lab_pin.sym} 600 1890 0 0 {name=l115 lab=FR}
 C {lab_pin.sym} 600 1950 0 0 {name=l116 lab=OD}
-T {Miller compensation} 660 1910 0 0 0.2 0.2 {}
+T {Miller compensation into the cascode source, 50 deg at ff_cold} 660 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1920 0 0 {name=RI w=0.5u l=47u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1890 0 0 {name=l117 lab=OD}
 C {lab_pin.sym} 1200 1950 0 0 {name=l118 lab=OUT}
 T {integration resistor} 1260 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1920 0 0 {name=CI model=cap_cmim w=11.5u l=11.5u spiceprefix=X m=1}
-C {lab_pin.sym} 1800 1890 0 0 {name=l119 lab=OUT}
-C {lab_pin.sym} 1800 1950 0 0 {name=l120 lab=VSSA}
-T {integration capacitor, peaking with booster C2} 1860 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1920 0 0 {name=MCI l=4u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1890 0 1 {name=l119 lab=VSSA}
+C {lab_pin.sym} 1780 1920 0 0 {name=l120 lab=OUT}
+C {lab_pin.sym} 1820 1950 0 1 {name=l167 lab=VSSA}
+C {lab_pin.sym} 1820 1920 0 1 {name=l168 lab=VSSA}
+T {integration capacitor, MOS gate. Thicker oxide at ss lowers it while RI rises, so peaking spreads less over the corners than with cap_cmim} 1860 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2160 0 0 {name=CA model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 2130 0 0 {name=l121 lab=A}
 C {lab_pin.sym} 0 2190 0 0 {name=l122 lab=VSSA}
@@ -258,3 +260,47 @@ C {lab_pin.sym} 600 3390 0 0 {name=l164 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 1200 3360 0 0 {name=CT2B3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1200 3330 0 0 {name=l165 lab=T2B3}
 C {lab_pin.sym} 1200 3390 0 0 {name=l166 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MCL l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3630 0 1 {name=l169 lab=L}
+C {lab_pin.sym} -20 3600 0 0 {name=l170 lab=VC}
+C {lab_pin.sym} 20 3570 0 1 {name=l171 lab=FL}
+C {lab_pin.sym} 20 3600 0 1 {name=l172 lab=VDDA}
+T {cascode, holds FL about 0.35 V below VDDA so that MF keeps its drain above S2A at 4 fC} 60 3590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3600 0 0 {name=MCR l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3630 0 1 {name=l173 lab=R}
+C {lab_pin.sym} 580 3600 0 0 {name=l174 lab=VC}
+C {lab_pin.sym} 620 3570 0 1 {name=l175 lab=FR}
+C {lab_pin.sym} 620 3600 0 1 {name=l176 lab=VDDA}
+T {cascode, FR level matched to FL} 660 3590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3600 0 0 {name=RCB w=0.5u l=135u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3570 0 0 {name=l177 lab=VDDA}
+C {lab_pin.sym} 1200 3630 0 0 {name=l178 lab=PC}
+T {cascode bias drop, 0.35 V: 50 mV saturation margin for MPL at ss_hot} 1260 3590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3600 0 0 {name=MCB l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3630 0 1 {name=l179 lab=VC}
+C {lab_pin.sym} 1780 3600 0 0 {name=l180 lab=VC}
+C {lab_pin.sym} 1820 3570 0 1 {name=l181 lab=PC}
+C {lab_pin.sym} 1820 3600 0 1 {name=l182 lab=VDDA}
+T {cascode bias diode, current density of MCL} 1860 3590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3840 0 0 {name=MTC l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3810 0 1 {name=l183 lab=VC}
+C {lab_pin.sym} -20 3840 0 0 {name=l184 lab=NBIAS}
+C {lab_pin.sym} 20 3870 0 1 {name=l185 lab=VSSA}
+C {lab_pin.sym} 20 3840 0 1 {name=l186 lab=VSSA}
+T {cascode bias sink, 5 uA} 60 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 3840 0 0 {name=CVC model=cap_cmim w=10u l=10u spiceprefix=X m=1}
+C {lab_pin.sym} 600 3810 0 0 {name=l187 lab=VDDA}
+C {lab_pin.sym} 600 3870 0 0 {name=l188 lab=VC}
+T {cascode gate decoupling} 660 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3840 0 0 {name=CFL model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 3810 0 0 {name=l189 lab=FL}
+C {lab_pin.sym} 1200 3870 0 0 {name=l190 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 3840 0 0 {name=CFR model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1800 3810 0 0 {name=l191 lab=FR}
+C {lab_pin.sym} 1800 3870 0 0 {name=l192 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 0 4080 0 0 {name=CVCP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 4050 0 0 {name=l193 lab=VC}
+C {lab_pin.sym} 0 4110 0 0 {name=l194 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 600 4080 0 0 {name=CPC model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 4050 0 0 {name=l195 lab=PC}
+C {lab_pin.sym} 600 4110 0 0 {name=l196 lab=VSSA}
