@@ -1,4 +1,4 @@
-* Ketfe pulse response: gain, peaking time and hits after a large charge
+* Ketfe pulse response: gain, linearity, peaking time and hits after a large charge
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/spice/disc.spice
@@ -21,9 +21,14 @@ xload hit_load hit vddd 0 sg13g2_buf_1
 
 * SENSOR PULSES
 * 1 fC at 300 ns sets the gain and the threshold, 2 fC at 1.5 us the peaking
-* time; then 10 fC followed by 2 fC 100 ns and 1 us later.
+* time. 0.5, 3 and 4 fC complete the linearity set and come before the large
+* charges, whose tails last microseconds. Then 10 fC followed by 2 fC 100 ns
+* and 1 us later.
 isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0
++ 0.9u 0 0.9002u {0.5*i1fc} 0.9018u {0.5*i1fc} 0.902u 0
 + 1.5u 0 1.5002u {2*i1fc} 1.5018u {2*i1fc} 1.502u 0
++ 2.0u 0 2.0002u {3*i1fc} 2.0018u {3*i1fc} 2.002u 0
++ 2.5u 0 2.5002u {4*i1fc} 2.5018u {4*i1fc} 2.502u 0
 + 3u 0 3.0002u {10*i1fc} 3.0018u {10*i1fc} 3.002u 0
 + 3.1u 0 3.1002u {2*i1fc} 3.1018u {2*i1fc} 3.102u 0
 + 5u 0 5.0002u {10*i1fc} 5.0018u {10*i1fc} 5.002u 0
@@ -33,7 +38,10 @@ isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0
 .control
 set num_threads=1
 save v(xdut.sha) v(vth) v(hit)
-tran 0.05n 6.3u
+
+* The largest step is set by the peaking time: 0.3 ns reads it within 0.02 ns
+* of a 0.05 ns step. Without a largest step ngspice steps at the print step.
+tran 0.3n 6.3u 0 0.3n
 
 * GAIN AND PEAKING
 meas tran pedestal avg v(xdut.sha) from=250n to=300n
@@ -49,6 +57,31 @@ let hit_2 = t_2fc gt 0
 echo "gain_mv_fc = $&gain"
 echo "peaking_ns = $&peaking"
 echo "hit_2fc = $&hit_2"
+
+* LINEARITY FROM 0.5 TO 4 FC
+* Each amplitude is taken from the baseline just before its own pulse.
+meas tran base_0p5 avg v(xdut.sha) from=0.85u to=0.9u
+meas tran peak_0p5 max v(xdut.sha) from=0.9u to=1u
+meas tran base_2 avg v(xdut.sha) from=1.45u to=1.5u
+meas tran base_3 avg v(xdut.sha) from=1.95u to=2u
+meas tran peak_3 max v(xdut.sha) from=2u to=2.1u
+meas tran base_4 avg v(xdut.sha) from=2.45u to=2.5u
+meas tran peak_4 max v(xdut.sha) from=2.5u to=2.6u
+let gain_0p5 = (peak_0p5 - base_0p5) * 1000 / 0.5
+let gain_2 = (peak_2fc - base_2) * 1000 / 2
+let gain_3 = (peak_3 - base_3) * 1000 / 3
+let gain_4 = (peak_4 - base_4) * 1000 / 4
+let deviation = vector(4)
+let deviation[0] = abs(gain_0p5 / gain - 1)
+let deviation[1] = abs(gain_2 / gain - 1)
+let deviation[2] = abs(gain_3 / gain - 1)
+let deviation[3] = abs(gain_4 / gain - 1)
+let lin_dev = vecmax(deviation) * 100
+echo "gain_0p5fc_mv_fc = $&gain_0p5"
+echo "gain_2fc_mv_fc = $&gain_2"
+echo "gain_3fc_mv_fc = $&gain_3"
+echo "gain_4fc_mv_fc = $&gain_4"
+echo "lin_dev_pct = $&lin_dev"
 
 * HITS AFTER 10 FC
 let t_second = 0
