@@ -14,11 +14,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl channel test signoff unit clean
+.PHONY: all build netlists rtl layout layout-png channel test signoff configs unit crossings clean
 
 all: channel
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -37,6 +37,26 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; rm -f $@; exit 1; }
 	@! grep -qi 'error\|not found' build/netlist/$*.log || { cat build/netlist/$*.log; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic writes each block's GDS from its script, then scripts/gds_marks.py adds
+# the resistor marker layers that Magic leaves out.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := disc_pair booster preamp
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl scripts/gds_marks.py
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && GDS=../$*.raw.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/$*.tcl >../$*.log 2>&1 </dev/null
+	@grep -q '^AREA ' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) scripts/gds_marks.py build/layout/$*.raw.gds $@
+
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py $(foreach d,$(DRAWN),build/layout/$(d).gds doc/layout_$(d).png)
+
 channel: build
 	signoff sim signoff/ketfe.toml pulse --corner tt
 
@@ -49,6 +69,22 @@ signoff: build
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: clean build unit signoff
+
+configs:
+	@echo $(CONFIGS)
+
+# Crossings of the specification's ranges, outside CI: each block's short
+# benches once at each corner of benches/crossings.toml.
+CROSSINGS := slow_cold_typ fast_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := pulse walk noise disc inject loop oppoint power
+
+crossings: build
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$bench.$$corner.log; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner >$$log 2>&1 || status=1; \
+	  grep -E "^($$bench|row) " $$log || { echo "$$bench $$corner: no result, see $$log"; status=1; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
