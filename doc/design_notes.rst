@@ -92,6 +92,39 @@ Shaper
 - Four-high tail stacks left MT2B only 38.8 mV of saturation margin at
   ss_cold. A wider feedback pair (10u/0.8u) lowers its Vgs and gives 58.7 mV.
 
+- The gain stage expanded above 3 fC (about +10% at 3 fC and +34% at 4 fC at
+  tt in the first transistor cut). The feedback pair's drain sat on the
+  mirror diode node, and from 3 fC at ss_cold its source rose above its
+  drain, so the pair lost its feedback. The mirror is now cascoded (MCL and
+  MCR, biased by MCB and RCB) and the feedback pair drains into the cascode
+  sources FL and FR, so MF keeps conducting up to 4 fC at every corner. CC
+  moved to FR to hold the loop margin. The gain was not lowered for it
+  (102 mV/fC at ss_cold).
+- Peaking spread 1.51 to 1 between ss_hot and ff_cold (29.38 and 19.47 ns on
+  the schematic), because rppd and cap_cmim both move high at wcs. The output
+  capacitor is now the gate of an NMOS (MCI, 4.4u/4u) instead of a cap_cmim,
+  whose corner does not follow cap_cmim. The spread is now 1.41 to 1.
+
+The figures below are from ``signoff sim signoff/ketfe.toml BENCH --corner C``
+on 2026-12-22, with the preamplifier, booster and discriminator pair
+extracted and the shaper from its schematic. All are at 5 pF. Gain, peaking
+and lin_dev_pct come from the pulse bench, the phase margin from the loop
+bench, and walk and ENC at 100 nA.
+
+=======  ==============  ============  ===========  =========  ==========  =======
+Corner   Gain (mV/fC)    Peaking (ns)  lin_dev (%)  Walk (ns)  pm_shaper   ENC (e)
+=======  ==============  ============  ===========  =========  ==========  =======
+tt       81.6 to 81.9    24.48, 24.54  1.82, 1.83   9.86                   589.5
+ss_hot   70.5 to 70.9    28.67, 28.75  1.58, 1.63   11.69      54.9        667.5
+ss_cold  102.0           28.24         1.58         11.23      63.6
+ff_cold  90.1            20.32         2.05         8.08       50.3
+=======  ==============  ============  ===========  =========  ==========  =======
+
+Where two values are given the pulse bench ran at 0 and 100 nA. At ss_cold
+and ff_cold it ran at 0 nA only. Every pulse run still fires on the 2 fC hits
+100 ns and 1 us after a 10 fC hit, and the 10 fC hit stays over threshold for
+35 to 56 ns. Empty cells were not run, nor was the disc bench.
+
 Discriminator
 -------------
 
