@@ -16,11 +16,17 @@ xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias
 xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static
 xsensor in 0 bench_sensor
 
-* CALIBRATION PULSE
-* 1 fC from the sensor while the sequencer is held in reset; the threshold
-* follower holds its peak from then on.
-isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0)
-xvth xdut.sha vth 0 bench_threshold
+* THRESHOLD FROM THE INJECTOR
+* The sequencer harness first runs a calibration burst at code 28 (1.0 fC
+* nominal) and the threshold follower holds its peak, so the judged codes meet
+* the calibration code through the same Cinj and VINJREF at every corner.
+* Timing at 40 MHz, strobe_period 56 and strobe_low 44 (clock edge 1 is the
+* first after the reset release at 1.0 us): STROBE falls at edge 3 and the
+* calibration injections are its rising edges at edges 47 and 104 (2.16 and
+* 3.59 us); STROBE falls again for the first scanned code at edge 122
+* (4.04 us), its first injection is at edge 166 (5.14 us). The follower stops
+* at 3.8 us, 210 ns after the last calibration injection.
+xvth xdut.sha vth 0 bench_threshold thold=3.8u
 
 * SEQUENCER
 aclock 0 clk clock
@@ -49,9 +55,9 @@ xbh hit_a hit vddd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xdut.sha) v(vth) v(hit) v(strobe)
-tran 0.2n 23u 0 0.5n
-meas tran pedestal find v(xdut.sha) at=290n
-meas tran threshold find v(vth) at=900n
+tran 0.2n 26u 0 0.5n
+meas tran pedestal find v(xdut.sha) at=2.1u
+meas tran threshold find v(vth) at=3.9u
 let amp_1fc_mv = (threshold - pedestal) * 1000
 echo "threshold_mv = $&amp_1fc_mv"
 .endc

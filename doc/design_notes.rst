@@ -245,6 +245,32 @@ Benches and sequencer
   cells, where a plain deck cannot place a series probe. The loop bench is a
   command that breaks each loop at the gate of the device that closes it in a
   copy of the cell netlist and runs both injections there.
+- In signoff sim at ff_cold on 2026-12-22 the burst bench counted code 32
+  once in its burst of two (1 error). Code 32 is 1.15 fC nominal, meant to
+  sit just above the 1 fC threshold, but the threshold came from a 1 fC
+  sensor pulse while the codes go through Cinj, which the kit's cap_bcs
+  corner makes about 10% low at ff_cold (-10.6% at the 1 fC code in the
+  inject bench). Code 32 then gave about 1.03 fC, on the discriminator's 50%
+  point. The expectation was wrong, not the circuit. The threshold now comes
+  from the injector, as on a wafer prober: the sequencer harness first runs a
+  calibration burst at code 28 (1.0 fC nominal), logged as ``calibration code
+  28 count N burst 2``. The follower holds its peak and stops at 3.8 us
+  (thold), after the second calibration injection at clock edge 104 (3.59 us,
+  edge 1 being the first after the reset release at 1.0 us) and before STROBE
+  falls for the first scanned code at edge 122 (4.04 us). ketfe/burst.py
+  requires the calibration line, does not judge its count, and expects hits
+  at codes above the calibration code. The codes 0, 14, 32, 35, 56, 255 and 0
+  are unchanged. The transient is now 26 us instead of 23 us, and the
+  pedestal for threshold_mv is taken at 2.1 us, just before the first
+  calibration injection, with the injector enabled.
+  ``signoff sim signoff/ketfe.toml burst --corner ff_cold`` gave 0 errors and
+  threshold_mv 77.95 (239 s of processor time), and ``--corner tt`` 0 errors
+  and 79.68 mV (324 s, run beside a hand copy of the deck), both on
+  2026-12-22. In the waveform at ff_cold code 32 peaks 88.0 mV above the
+  pedestal against the 77.95 mV held, and the held peak moves by 0.02 mV
+  from 3.8 us to the end. The first calibration injection is 1.5 mV
+  (2%) larger than the second, because the injector has just been enabled,
+  so the follower holds the larger one.
 - In signoff sim at tt on 2026-12-22 the trim bench took 30.0 minutes for
   the three samples side by side
   (81 minutes of processor time), 9 of them in the pedestal scan and 13 in
