@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -9,71 +10,78 @@ sys.path.insert(0, ROOT)
 
 from ketfe import trim  # noqa: E402
 
+# One sample is a chip of 16 channels in one deck. The kit draws mismatch per
+# instance in netlist order from the header's one seed, so a deck a channel
+# would give 16 equal channels.
 CHANNELS = 16
 CODES = 32
 MID_CODE = 16
 BITS = 5
 CHARGE_FC = 1.0
+PLACEHOLDER = 99  # channel number of the one-channel decks, renamed for each channel
 
 # Bias currents and injector reference come from the fixture of the block
 # benches, one bench_bias a channel, so the settings live in one place.
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 BIAS = ("ibpre", "ibamp", "ibdisc", "ibtrim", "ibinj")
+SHARED_NODES = {f"inj{k}" for k in range(8)} | {"strobe", "test_en", "vdda", "vddd", "zref", "x", "ven"}
 
-# PEDESTAL SCANS
-# A bench resistor from the last analog node (Z, ahead of the Schmitt stage) to
-# a reference turns the discriminator's current balance into a smooth crossing.
-# The current it can carry is too small to reach the Schmitt trip, so no
-# channel ever flips HIT; the Schmitt would trip within a few microvolts of the
-# same VTH. Every channel has its own VTH line, offset to its baseline, and one
-# continuous sweep visits the codes in Gray order, so each step moves a single
-# bit, and that bit is ramped over several points: an abrupt step, or VTH
-# jumping back to the top of the window, costs a full operating point of the
-# chip. Each trim bit's inverter still swings within one ramp point, so some bit
-# changes fall back to gmin stepping; a longer ramp lowers their count. VTH runs
-# down through the window on even steps and up on odd ones, which the probed
-# stage allows as it has no hysteresis.
-IDLE_THRESHOLD = 0.9  # above every pedestal and 1 fC peak
-GAIN_GUESS = 0.085
-STEP_GUESS = -2.3e-3  # pedestal step per code
-WINDOW = 0.05  # disc offset and the spread of the trim step across corners
-POINTS_PER_CODE = 16  # a power of two keeps the swept value exact
-RAMP_SHARE = 0.5  # 8 ramp points of VDDD/8 on a bit, 8 swept points 12.5 mV apart
+# PEDESTAL SCAN
+# A bench resistor from the decision node Z to a reference makes the trip a
+# smooth crossing, and an integrating servo moves VTH until Z sits on the
+# reference, so VTH settles on the channel's trip point. Z falls by about 70 mV
+# per mV of VTH, so the loop's time constant is about 3 ns.
 PROBE = "20k"
 PROBE_LEVEL = 0.2
+SERVO_CAP = "1p"
+SERVO_GM = 1e-4  # settles to 10 uV within 30 ns at tt; four times more rings
+# The scan is one transient through codes that each set one more trim bit,
+# then clear the top one, and come back to the mid code. Each state is held
+# until the servo settles. A DC sweep of the same states took some 40
+# iterations a point, most of them where a bit's inverter swings.
+STATES = [MID_CODE, 17, 19, 23, 31, 15, MID_CODE]
+HOLD = 35e-9
+BIT_EDGE = 1e-9
+SCAN_STEP = 2e-9  # gives a gain 1.4% above that at 0.5 ns steps, in one channel at tt
+REPEAT_TOLERANCE = 0.05e-3  # the mid-code trip points must repeat to 0.05 mV
+MIN_SPREAD = 1e-3  # pre-trim pedestals spread by less than this means equal channels
+
+# The servo then freezes and VTH moves one nominal 1 fC step above each trip
+# point for the 1 fC gain pulse, because the input pair loads the shaper more
+# when VTH sits near the signal.
+GAIN_GUESS = 0.085
+FREEZE = len(STATES) * HOLD
 
 # SENSOR PULSE
-PULSE_START = 20e-9
+PULSE_START = 10e-9  # fire runs
+GAIN_PULSE = FREEZE + 30e-9  # scan run
 PULSE_EDGE = 0.2e-9
 PULSE_WIDTH = 2e-9
-STOP = 75e-9
-MAX_STEP = 500e-12  # moves the 1 fC peaks by 0.1 mV, all channels alike, against 200 ps
+STOP = 60e-9  # HIT fires by the peak plus the comparator delay, 45 ns after the pulse at ss_hot
+MAX_STEP = 500e-12  # moves the 1 fC peaks by about 0.1 mV, all channels alike
 CURRENT_PER_FC = 1e-15 / (PULSE_WIDTH - PULSE_EDGE)
 
 # FIRE SEARCH
-# The comparator needs some overdrive to fire on a pulse peak, most at ss_hot, so
-# the 50% point lies above the static estimate and the bracket is set higher.
-BRACKET_FC = (-0.15, 0.35)
-SEARCH_STEPS = 8
-RESOLUTION_FC = 2e-3
+# A fire transient costs 40 to 90 s, most of it where HIT switches, so the
+# search is one short bisection at the picked codes. The comparator needs some
+# signal beyond its DC trip to fire on a pulse (0.07 to 0.10 fC at tt), so the
+# bracket lies above the static estimate.
+BRACKET_FC = (0.0, 0.16)
+STEPS = 4  # to 0.01 fC
 BASELINE_MATCH = 0.1e-3
 
-# Every fire run of a state starts from one operating point, found once with the
-# probes in place and given to the solver as node sets, so it costs a few
-# iterations instead of a full search. The probes let go long before the pulse.
-# Trim bits and threshold stay put, because a step on them kicks the shaper,
-# which takes tens of nanoseconds to settle to 0.1 mV.
-RELEASE_START = 1e-9
-RELEASE_EDGE = 1e-9
+
+def pulse(amplitude, start=PULSE_START):
+    times = (start, start + PULSE_EDGE, start + PULSE_WIDTH - PULSE_EDGE, start + PULSE_WIDTH)
+    return f"0 0 {times[0]:.6g} 0 {times[1]:.6g} {amplitude} {times[2]:.6g} {amplitude} {times[3]:.6g} 0"
 
 
-def pulse(amplitude):
-    times = (PULSE_START, PULSE_START + PULSE_EDGE, PULSE_START + PULSE_WIDTH - PULSE_EDGE,
-             PULSE_START + PULSE_WIDTH)
-    return f"0 0 {times[0]:.4g} 0 {times[1]:.4g} {amplitude} {times[2]:.4g} {amplitude} {times[3]:.4g} 0"
+def node_z(c):
+    return f"xch{c}.xdisc.xstage.z"
 
 
-def netlist(header, cells, sources, threshold, trim_bit):
+def netlist(header, cells, channels, threshold, trim_bit, sources=(), pulse_start=PULSE_START, amplitude=0):
+    """One chip of channels; threshold(c) and trim_bit(c, k) give each channel's own lines."""
     lines = [
         "* Ketfe threshold trim: one chip of channels",
         f".include {header}",
@@ -86,6 +94,7 @@ def netlist(header, cells, sources, threshold, trim_bit):
         "* SUPPLIES AND REFERENCE",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
+        f"vzref zref 0 dc {PROBE_LEVEL}",
         *sources,
         "",
         "* IDLE INJECTOR",
@@ -93,7 +102,7 @@ def netlist(header, cells, sources, threshold, trim_bit):
     for pin in [f"inj{k}" for k in range(8)] + ["strobe", "test_en"]:
         lines.append(f"r{pin} {pin} 0 1k")
     inj = " ".join(f"inj{k}" for k in range(8))
-    for c in range(CHANNELS):
+    for c in channels:
         trims = " ".join(f"tr{c}_{k}" for k in range(BITS))
         bias = " ".join(f"{name}{c}" for name in BIAS)
         lines += [
@@ -102,7 +111,7 @@ def netlist(header, cells, sources, threshold, trim_bit):
             f"xch{c} in{c} hit{c} vth{c} vinjref{c} {inj} strobe test_en {trims} {bias} vdda 0 vddd 0 ketfe",
             f"xbias{c} {bias} vinjref{c} vdda 0 bench_bias",
             f"cdet{c} in{c} 0 {{cdet}}",
-            f"isig{c} in{c} 0 pwl({pulse(CHARGE_FC * CURRENT_PER_FC)})",
+            f"isig{c} in{c} 0 pwl({pulse(amplitude, pulse_start)})",
             f"xload{c} load{c} hit{c} vddd 0 sg13g2_buf_1",
             threshold(c),
             f"rvth{c} vths{c} vth{c} 1k",
@@ -112,76 +121,51 @@ def netlist(header, cells, sources, threshold, trim_bit):
     return lines
 
 
-def bit_of(code, k):
-    return f"(floor(({code})/{2 ** k} + 1e-3) - 2*floor(({code})/{2 ** (k + 1)} + 1e-3))"
+def scan_netlist(header, cells, channels, vddd):
+    def threshold(c):
+        return "\n".join([
+            f"csrv{c} srv{c} 0 {SERVO_CAP}",
+            f"bsrv{c} 0 srv{c} I = v(ven)*{SERVO_GM}*(v({node_z(c)}) - v(zref))",
+            f"bvth{c} vths{c} 0 V = v(srv{c}) + (1 - v(ven))*{GAIN_GUESS}",
+            f"bprobe{c} {node_z(c)} zref I = v(ven)*(v({node_z(c)}) - v(zref))/{PROBE}",
+        ])
+
+    def trim_bit(c, k):
+        return f"vtr{c}_{k} trs{c}_{k} 0 pwl({bit_wave(k, vddd)})"
+
+    servo = f"vven ven 0 pwl(0 1 {FREEZE:.6g} 1 {FREEZE + BIT_EDGE:.6g} 0)"
+    return netlist(header, cells, channels, threshold, trim_bit, [servo], GAIN_PULSE,
+                   f"{CHARGE_FC * CURRENT_PER_FC:.7g}")
 
 
-def gray(n):
-    return n ^ (n >> 1)
+def bit_wave(k, vddd):
+    """Trim bit k through the scan: state i from i*HOLD, with an edge at each change."""
+    points = [(0.0, (STATES[0] >> k) & 1)]
+    for i in range(1, len(STATES)):
+        before, after = (STATES[i - 1] >> k) & 1, (STATES[i] >> k) & 1
+        if before != after:
+            points += [(i * HOLD, before), (i * HOLD + BIT_EDGE, after)]
+    return " ".join(f"{t:.6g} {level * vddd:.6g}" for t, level in points)
 
 
-def gray_bit(code, k):
-    low, high = bit_of(code, k), bit_of(code, k + 1)
-    return f"({low} + {high} - 2*{low}*{high})"
+def fire_netlist(header, cells, channels, level, codes, vddd):
+    """VTH at level and each channel at its own code, codes in the order of channels."""
+    code_of = dict(zip(channels, codes))
+
+    def threshold(c):
+        return f"vvth{c} vths{c} 0 dc {level:.7g}"
+
+    def trim_bit(c, k):
+        return f"vtr{c}_{k} trs{c}_{k} 0 dc {vddd if (int(code_of[c]) >> k) & 1 else 0}"
+
+    return netlist(header, cells, channels, threshold, trim_bit)
 
 
 def control(lines):
-    return [".control", "set num_threads=1", *lines, ".endc", ".end"]
+    return [".option noinit", ".control", "set num_threads=1", *lines, ".endc", ".end"]
 
 
-def inject(amplitudes):
-    lines = []
-    for c in range(CHANNELS):
-        lines += [f"let amplitude = {amplitudes[c]}*{CURRENT_PER_FC:.7g}",
-                  f"alter @isig{c}[pwl] = [ {pulse('$&amplitude')} ]"]
-    return lines + [f"tran 50p {STOP:.4g} 0 {MAX_STEP:.4g}"]
-
-
-def top_meas(c):
-    """The highest HIT of channel c after the pulse starts."""
-    return f"meas tran top{c} max v(hit{c}) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null"
-
-
-def pulse_run(charges, name):
-    lines = inject([f"{charges[c]:.7g}" for c in range(CHANNELS)])
-    values = []
-    for c in range(CHANNELS):
-        lines += [
-            f"meas tran base{c} avg v(xch{c}.sha) from={PULSE_START - 10e-9:.4g} to={PULSE_START:.4g} > /dev/null",
-            f"meas tran peak{c} max v(xch{c}.sha) from={PULSE_START:.4g} to={STOP:.4g} > /dev/null",
-            f"meas tran quiet{c} max v(hit{c}) from={PULSE_START - 10e-9:.4g} to={PULSE_START:.4g} > /dev/null",
-            top_meas(c),
-        ]
-        values += [f"$&base{c}", f"$&peak{c}", f"$&quiet{c}", f"$&top{c}"]
-    return lines + [f"echo {' '.join(values)} > {name}.txt"]
-
-
-def search_run(low, high, half, name):
-    """Bisection on charge, every channel at once: a fired channel lowers its upper bound.
-
-    The bounds are kept as shell variables, because every transient opens a new
-    plot that hides the vectors of the one before.
-    """
-    lines = []
-    for c in range(CHANNELS):
-        lines += [f"set low{c} = {low[c]:.7g}", f"set high{c} = {high[c]:.7g}"]
-    lines.append(f"repeat {SEARCH_STEPS}")
-    for c in range(CHANNELS):
-        lines += [f"let middle = ($low{c} + $high{c})/2", f"set middle{c} = $&middle"]
-    lines += inject([f"$middle{c}" for c in range(CHANNELS)])
-    for c in range(CHANNELS):
-        lines += [
-            top_meas(c),
-            f"let fired = top{c} gt {half:.6g}",
-            f"let bound = fired*$middle{c} + (1 - fired)*$high{c}",
-            f"set high{c} = $&bound",
-            f"let bound = (1 - fired)*$middle{c} + fired*$low{c}",
-            f"set low{c} = $&bound",
-        ]
-    lines.append("end")
-    bounds = [f"$low{c} $high{c}" for c in range(CHANNELS)]
-    return lines + [f"echo {' '.join(bounds)} > {name}.txt"]
-
+# RUNS
 
 def run(directory, deck_lines, name):
     deck = os.path.join(directory, f"{name}.sp")
@@ -201,96 +185,144 @@ def run(directory, deck_lines, name):
         sys.exit(f"the operating point of run {name} did not converge, see {log}")
 
 
-def read_pulses(directory, name):
+def nodesets(directory, one_channel_lines, name):
+    """Node voltages of one channel's operating point, as nodesets for every channel.
+
+    The one-channel deck solves in about a second; the 16-channel deck then
+    needs a few iterations instead of gmin stepping. Its channels differ by
+    their mismatch and trim code, so the nodesets are close for each, and the
+    nodes that swing with a trim bit are left out.
+    """
+    run(directory, one_channel_lines + control(["op", "set filetype=ascii", f"write {name}.raw all"]), name)
+    values = trim.read_operating_point(os.path.join(directory, f"{name}.raw"))
+    mark = re.compile(rf"^([a-z_]+?){PLACEHOLDER}(?=$|_)")
+    lines = []
+    for name_, value in values.items():
+        if not name_.startswith("v(") or "#" in name_:
+            continue
+        node = name_[2:-1]
+        first, dot, rest = node.partition(".")
+        if first in SHARED_NODES:
+            lines.append(f".nodeset v({node})={value:.9g}")
+            continue
+        if not mark.match(first):
+            raise trim.TrimDataError(f"{name}: node {node} belongs to no channel")
+        # The trim bits and their inverters follow each channel's own code.
+        if first.startswith(("tr", "trs")) or ".xtrim.tb" in node:
+            continue
+        for c in range(CHANNELS):
+            lines.append(f".nodeset v({mark.sub(lambda m: m.group(1) + str(c), first)}{dot}{rest})={value:.9g}")
+    if len(lines) < CHANNELS * 100:
+        raise trim.TrimDataError(f"{name}: only {len(lines)} nodes in the operating point")
+    path = os.path.join(directory, f"{name}.nodeset")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def inject(charges):
+    lines = []
+    for c in range(CHANNELS):
+        lines += [f"let amplitude = {charges[c]}*{CURRENT_PER_FC:.7g}",
+                  f"alter @isig{c}[pwl] = [ {pulse('$&amplitude')} ]"]
+    return lines + [f"tran 50p {STOP:.4g} 0 {MAX_STEP:.4g}"]
+
+
+def measures(c, start=PULSE_START, stop=STOP):
+    return [
+        f"meas tran base{c} avg v(xch{c}.sha) from={start - 8e-9:.6g} to={start:.6g} > /dev/null",
+        f"meas tran peak{c} max v(xch{c}.sha) from={start:.6g} to={stop:.6g} > /dev/null",
+        f"meas tran quiet{c} max v(hit{c}) from={start - 8e-9:.6g} to={start:.6g} > /dev/null",
+        f"meas tran top{c} max v(hit{c}) from={start:.6g} to={stop:.6g} > /dev/null",
+        f"meas tran end{c} find v(hit{c}) at={stop:.6g} > /dev/null",
+    ]
+
+
+def record(name):
+    """One line a channel: baseline, peak, HIT before the pulse, its highest after and at the end."""
+    values = [f"$&base{c} $&peak{c} $&quiet{c} $&top{c} $&end{c}" for c in range(CHANNELS)]
+    return [f"echo {' '.join(values)} > {name}.txt"]
+
+
+def search_steps(steps, half):
+    """Bisection in charge, every channel at once: a fired channel lowers its upper bound.
+
+    The bounds live in shell variables, because every transient opens a new
+    plot that hides the vectors of the one before. Each step's baselines and
+    HIT levels are written, to check the runs afterwards.
+    """
+    lines = []
+    for step in range(steps):
+        for c in range(CHANNELS):
+            lines += [f"let middle = ($low{c} + $high{c})/2", f"set middle{c} = $&middle"]
+        lines += inject([f"$middle{c}" for c in range(CHANNELS)])
+        for c in range(CHANNELS):
+            lines += measures(c) + [
+                f"let fired = top{c} gt {half:.6g}",
+                f"let bound = fired*$middle{c} + (1 - fired)*$high{c}",
+                f"set high{c} = $&bound",
+                f"let bound = (1 - fired)*$middle{c} + fired*$low{c}",
+                f"set low{c} = $&bound",
+            ]
+        lines += record(f"step{step}")
+    bounds = [f"$low{c} $high{c}" for c in range(CHANNELS)]
+    return lines + [f"echo {' '.join(bounds)} > search.txt"]
+
+
+def read_record(directory, name):
     path = os.path.join(directory, f"{name}.txt")
     try:
         with open(path) as handle:
             values = np.array(handle.read().split(), dtype=float)
     except (OSError, ValueError) as error:
         raise trim.TrimDataError(f"{path}: {error}") from None
-    if values.size != 4 * CHANNELS or not np.all(np.isfinite(values)):
-        raise trim.TrimDataError(f"{path}: expected {4 * CHANNELS} numbers")
-    base, peak, quiet, top = values.reshape(CHANNELS, 4).T
-    return base, peak, quiet, top
+    if values.size != 5 * CHANNELS or not np.all(np.isfinite(values)):
+        raise trim.TrimDataError(f"{path}: expected {5 * CHANNELS} numbers")
+    return values.reshape(CHANNELS, 5).T
 
 
-def saved(*names):
-    return "save " + " ".join(f"v({name}{c})" for name in names for c in range(CHANNELS))
+# SCAN
 
-
-def node_z(c):
-    return f"xch{c}.xdisc.xstage.z"
-
-
-def scans(header, cells, directory):
-    """Gains at 1 fC, then the pedestals of every code in one sweep."""
-    step = 1.0 / POINTS_PER_CODE
-    order = "floor(v(x) + 1e-6)"
-    previous = f"max({order} - 1, 0)"
-    share = f"(v(x) - {order})"
-    ramp = f"min({share}/{RAMP_SHARE}, 1)"
-    sweep = f"max(({share} - {RAMP_SHARE})/{1 - RAMP_SHARE}, 0)"
-    direction = f"(1 - 2*({order} - 2*floor({order}/2 + 1e-3)))"
-
-    def moving(expression):
-        old, new = expression(previous), expression(order)
-        return f"({old} + ({new} - {old})*{ramp})"
-
-    def code(n):
-        return "(" + " + ".join(f"{2 ** k}*{gray_bit(n, k)}" for k in range(BITS)) + ")"
-
-    sources = ["vx x 0 dc 0", f"vzref zref 0 dc {PROBE_LEVEL}"]
-    sources += [f"voff{c} off{c} 0 dc {IDLE_THRESHOLD}" for c in range(CHANNELS)]
-
-    def threshold(c):
-        return "\n".join([
-            f"bvth{c} vths{c} 0 V = v(off{c}) + ({moving(code)} - {MID_CODE})*{STEP_GUESS}"
-            f" + {WINDOW}*(1 - 2*{sweep})*{direction}",
-            f"rprobe{c} {node_z(c)} zref {PROBE}",
-        ])
-
-    def trim_bit(c, k):
-        return f"btr{c}_{k} trs{c}_{k} 0 V = {{vddd}}*{moving(lambda n: gray_bit(n, k))}"
-
-    probes = " ".join(f"v({node_z(c)})" for c in range(CHANNELS))
-    lines = " ".join(f"v(vth{c})" for c in range(CHANNELS))
-    shapers = " ".join(f"v(xch{c}.sha)" for c in range(CHANNELS))
-    steps = [f"save v(x) {lines} {probes} {shapers} " + " ".join(f"v(hit{c})" for c in range(CHANNELS))]
-    # The input pair loads the shaper more when VTH sits near the signal, so the
-    # gain is taken with each VTH about one nominal 1 fC step above its baseline.
-    start = WINDOW - MID_CODE * STEP_GUESS
-    steps += ["op"]
+def scan(header, cells, directory, vddd):
+    """Trip points through the scan, then the gains at 1 fC, in one transient."""
+    guess = nodesets(directory, scan_netlist(header, cells, [PLACEHOLDER], vddd), "scan_one")
+    stop = GAIN_PULSE + STOP - PULSE_START
+    probes = " ".join(f"v(vth{c}) v(xch{c}.sha)" for c in range(CHANNELS))
+    lines = [f"save {probes} " + " ".join(f"v(hit{c})" for c in range(CHANNELS)),
+             f"tran 1n {stop:.6g} 0 {SCAN_STEP:.6g}",
+             f"wrdata scan.txt {probes}"]
     for c in range(CHANNELS):
-        steps += [f"let offset = v(xch{c}.sha) + {GAIN_GUESS - start:.6g}", f"alter voff{c} dc = $&offset"]
-    steps += pulse_run([CHARGE_FC] * CHANNELS, "gains")
-    steps += [f"alter voff{c} dc = $&base{c}" for c in range(CHANNELS)]
-    steps += [f"dc vx 0 {CODES - step:.6f} {step:.6f}", f"wrdata scans.txt v(x) {lines} {probes}"]
-    run(directory, netlist(header, cells, sources, threshold, trim_bit) + control(steps), "scans")
+        lines += measures(c, GAIN_PULSE, stop)
+    lines += record("gains")
+    run(directory, scan_netlist(header, cells, range(CHANNELS), vddd) + [f".include {guess}"] + control(lines),
+        "scan")
 
 
-def write_nodesets(raw, path):
-    values = trim.read_operating_point(raw)
-    lines = [f".nodeset {name}={value:.9g}" for name, value in values.items()
-             if name.startswith("v(") and "#" not in name]
-    if len(lines) < CHANNELS * 100:
-        raise trim.TrimDataError(f"{path}: only {len(lines)} nodes in the idle point")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+def fire(header, cells, directory, vddd, threshold, codes, low, high):
+    """Bisection at the picked codes, from each channel's start bracket."""
+    half = vddd / 2
+    guess = nodesets(directory, fire_netlist(header, cells, [PLACEHOLDER], threshold, [MID_CODE], vddd),
+                     "fire_one")
+    lines = ["save " + " ".join(f"v(hit{c}) v(xch{c}.sha)" for c in range(CHANNELS))]
+    for c in range(CHANNELS):
+        lines += [f"set low{c} = {low[c]:.7g}", f"set high{c} = {high[c]:.7g}"]
+    lines += search_steps(STEPS, half)
+    deck = fire_netlist(header, cells, list(range(CHANNELS)), threshold, codes, vddd)
+    run(directory, deck + [f".include {guess}"] + control(lines), "fire")
 
 
-def fire_netlist(header, cells, threshold, codes, vddd):
-    gate = f"min(max(({RELEASE_START + RELEASE_EDGE:.4g} - time)/{RELEASE_EDGE:.4g}, 0), 1)"
-
-    def line(c):
-        return "\n".join([
-            f"vvth{c} vths{c} 0 dc {threshold:.7g}",
-            f"bprobe{c} {node_z(c)} zref I = (v({node_z(c)}) - v(zref))/{PROBE}*{gate}",
-        ])
-
-    def trim_bit(c, k):
-        return f"vtr{c}_{k} trs{c}_{k} 0 dc {vddd if (int(codes[c]) >> k) & 1 else 0}"
-
-    return netlist(header, cells, [f"vzref zref 0 dc {PROBE_LEVEL}"], line, trim_bit)
+def check_runs(directory, steps, idle, vddd):
+    """Every step reproduced the scan's idle baselines, was quiet before its pulse and had settled at its end."""
+    for step in range(steps):
+        again, _, quiet, _, end = read_record(directory, f"step{step}")
+        if np.max(np.abs(again - idle)) > BASELINE_MATCH:
+            sys.exit(f"step {step}: the baselines moved by {np.max(np.abs(again - idle)) * 1e3:.3g} mV "
+                     "from the scan's, so the mismatch or the operating point differs")
+        if np.any(quiet > vddd / 2):
+            sys.exit(f"step {step}: channels {np.flatnonzero(quiet > vddd / 2).tolist()} fired before the pulse")
+        moving = np.flatnonzero((end > 0.1 * vddd) & (end < 0.9 * vddd))
+        if moving.size:
+            sys.exit(f"step {step}: HIT of channels {moving.tolist()} was still switching at the end of the run")
 
 
 def main():
@@ -299,81 +331,59 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     half = vddd / 2
 
-    # GAINS AND PEDESTAL SCANS
-    scans(header, cells, directory)
-    base, peak, _, _ = read_pulses(directory, "gains")
+    # PEDESTALS AND GAINS
+    scan(header, cells, directory, vddd)
+    vectors = trim.read_vectors(os.path.join(directory, "scan.txt"), 2 * CHANNELS, with_scale=True)
+    # The trip is on VTH less the shaper output. Bit edges kick the shaper's
+    # baseline by up to 0.1 mV, which recovers slowly, so each trip point is
+    # taken against the baseline of the operating point.
+    ends = (np.arange(len(STATES)) + 1) * HOLD - BIT_EDGE
+    levels = trim.sample_at(vectors[0], vectors[1::2] - vectors[2::2], ends) + vectors[2::2, :1]
+    mid, steps = trim.bit_steps(levels, STATES, MID_CODE, BITS, REPEAT_TOLERANCE)
+    idle = vectors[2::2, 0]
+    trim.check_spread(mid, MIN_SPREAD)
+    pedestals = trim.pedestals_from_steps(mid, steps, MID_CODE, CODES)
+    base, peak, _, _, _ = read_record(directory, "gains")
     gains = (peak - base) / CHARGE_FC
-    vectors = trim.read_vectors(os.path.join(directory, "scans.txt"), 2 * CHANNELS + 1)
-    index = np.rint(vectors[0] * POINTS_PER_CODE)
-    swept = index % POINTS_PER_CODE >= RAMP_SHARE * POINTS_PER_CODE
-    rows = np.flatnonzero(swept)
-    groups = trim.split_by_code(index[swept] // POINTS_PER_CODE, CODES)
-    columns = {gray(n): (vectors[1:1 + CHANNELS, rows[group]], vectors[1 + CHANNELS:, rows[group]])
-               for n, group in enumerate(groups)}
-    pedestals = trim.pedestal_table([columns[code] for code in range(CODES)], PROBE_LEVEL)
 
     # CODE PICKING
-    target = float(np.mean(pedestals[:, MID_CODE]))
+    target = float(np.mean(mid))
     codes = trim.pick_codes(pedestals, target)
     lsb, span = trim.trim_step(pedestals)
     picked = pedestals[np.arange(CHANNELS), codes]
 
     # 50% POINTS AT 1 FC
     # The static estimate, the threshold above the pedestal over the gain, only
-    # centres the search. Each channel's 50% point is where its HIT fires.
-    thresholds, estimates, charges = {}, {}, {}
-    states = {"pre": (np.full(CHANNELS, MID_CODE), pedestals[:, MID_CODE]), "trimmed": (codes, picked)}
-    for state, (_, state_pedestals) in states.items():
-        thresholds[state] = float(np.mean(state_pedestals) + np.mean(gains) * CHARGE_FC)
-        estimates[state] = trim.threshold_charge(thresholds[state], state_pedestals, gains)
-
-    # FIRE SEARCH
-    # The fire deck repeats the netlist and seed, and its probes let go before
-    # the pulse, so the mismatch must come back exactly; the baselines show it.
-    bounds = {}
-    for state, (state_codes, _) in states.items():
-        fire = fire_netlist(header, cells, thresholds[state], state_codes, vddd)
-        run(directory, fire + control(["op", "set filetype=ascii", f"write {state}_idle.raw all"]),
-            f"{state}_idle")
-        guess = os.path.join(directory, f"{state}.nodeset")
-        write_nodesets(os.path.join(directory, f"{state}_idle.raw"), guess)
-        low = np.maximum(estimates[state] + BRACKET_FC[0], 0.0)
-        high = low + BRACKET_FC[1] - BRACKET_FC[0]
-        bounds[state] = (low, high)
-        steps = [saved("hit") + " " + " ".join(f"v(xch{c}.sha)" for c in range(CHANNELS))]
-        steps += pulse_run(low, f"{state}_low")
-        steps += pulse_run(high, f"{state}_high")
-        steps += search_run(low, high, half, f"{state}_search")
-        run(directory, fire + [f".include {guess}"] + control(steps), f"{state}_fire")
-
-    for state in states:
-        for end, fired in (("low", False), ("high", True)):
-            again, _, quiet, top = read_pulses(directory, f"{state}_{end}")
-            if np.max(np.abs(again - base)) > BASELINE_MATCH:
-                sys.exit("the fire runs did not reproduce the baselines, so their mismatch differs")
-            if np.any(quiet > half):
-                sys.exit(f"{state}: channels {np.flatnonzero(quiet > half).tolist()} fired before the pulse")
-            wrong = np.flatnonzero((top > half) != fired)
-            if wrong.size:
-                charge = bounds[state][0 if end == "low" else 1]
-                sys.exit(f"{state}: channels {wrong.tolist()} {'did not fire' if fired else 'fired'} at "
-                         f"{np.round(charge[wrong], 3).tolist()} fC, outside their search bracket")
-        low, high = trim.read_bounds(os.path.join(directory, f"{state}_search.txt"), CHANNELS)
-        charges[state] = trim.fire_points(low, high, *bounds[state], RESOLUTION_FC)
+    # places the bracket. Each channel's 50% point at its picked code is where
+    # its HIT fires. Before trim, each channel's 50% point is its static
+    # estimate at mid code plus the overdrive that its search found.
+    states = {"pre": mid, "trimmed": picked}
+    threshold = float(np.mean(picked) + np.mean(gains) * CHARGE_FC)
+    estimates = {state: trim.threshold_charge(threshold, p, gains) for state, p in states.items()}
+    start_low = np.maximum(estimates["trimmed"] + BRACKET_FC[0], 0.0)
+    start_high = estimates["trimmed"] + BRACKET_FC[1]
+    fire(header, cells, directory, vddd, threshold, codes, start_low, start_high)
+    check_runs(directory, STEPS, idle, vddd)
+    low, high = trim.read_bounds(os.path.join(directory, "search.txt"), CHANNELS)
+    charges = {"trimmed": trim.fire_points(low, high, start_low, start_high, STEPS)}
+    overdrive = charges["trimmed"] - estimates["trimmed"]
+    charges["pre"] = estimates["pre"] + overdrive
 
     print(f"disp_trim_fc = {trim.dispersion(charges['trimmed']):.4g}")
     print(f"disp_pre_fc = {trim.dispersion(charges['pre']):.4g}")
     print(f"trim_range_mv = {abs(span) * 1e3:.4g}")
     print(f"untrimmable = {trim.untrimmable(pedestals, codes, target)}")
+    print(f"overdrive_mean_fc = {np.mean(overdrive):.4g}")
     with open(os.path.join(directory, "channels.txt"), "w") as handle:
-        handle.write(f"# lsb_mv {lsb * 1e3:.4g} target_v {target:.6g} "
-                     f"vth_pre {thresholds['pre']:.6g} vth_trimmed {thresholds['trimmed']:.6g}\n")
+        handle.write(f"# lsb_mv {lsb * 1e3:.4g} target_v {target:.6g} vth {threshold:.6g}\n")
         handle.write("# channel code pedestal_mid_v pedestal_picked_v gain_mv_fc "
-                     "q50_pre_fc q50_trimmed_fc static_pre_fc static_trimmed_fc\n")
+                     "q50_pre_fc q50_trimmed_fc static_pre_fc static_trimmed_fc "
+                     + " ".join(f"bit{k}_step_mv" for k in range(BITS)) + "\n")
         for c in range(CHANNELS):
-            handle.write(f"{c} {codes[c]} {pedestals[c, MID_CODE]:.6g} {picked[c]:.6g} "
+            handle.write(f"{c} {codes[c]} {mid[c]:.6g} {picked[c]:.6g} "
                          f"{gains[c] * 1e3:.4g} {charges['pre'][c]:.5g} {charges['trimmed'][c]:.5g} "
-                         f"{estimates['pre'][c]:.5g} {estimates['trimmed'][c]:.5g}\n")
+                         f"{estimates['pre'][c]:.5g} {estimates['trimmed'][c]:.5g} "
+                         + " ".join(f"{s * 1e3:.4g}" for s in steps[c]) + "\n")
 
 
 if __name__ == "__main__":

@@ -9,8 +9,11 @@ class TrimDataError(ValueError):
 
 # SCANS
 
-def read_vectors(path, count):
-    """Read a wrdata file of count vectors, each written after its own copy of the scale."""
+def read_vectors(path, count, with_scale=False):
+    """Read a wrdata file of count vectors, each written after its own copy of the scale.
+
+    With with_scale the scale comes first in the result.
+    """
     try:
         raw = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -21,68 +24,87 @@ def read_vectors(path, count):
     for column in range(2, raw.shape[1], 2):
         if not np.array_equal(raw[:, column], scale):
             raise TrimDataError(f"{path}: the scale columns differ")
-    return raw[:, 1::2].T
+    vectors = raw[:, 1::2].T
+    return np.vstack([scale, vectors]) if with_scale else vectors
 
 
-def split_by_code(code, codes):
-    """Row indices of each code in a nested sweep whose outer variable is the code."""
-    code = np.asarray(code, dtype=float)
-    if code.ndim != 1 or not np.all(np.isfinite(code)):
-        raise TrimDataError("the code vector is not a finite 1-D array")
-    rounded = np.rint(code)
-    if np.any(np.abs(code - rounded) > 1e-3):
-        raise TrimDataError("a code value is not an integer")
-    groups = [np.flatnonzero(rounded == value) for value in range(codes)]
-    sizes = {group.size for group in groups}
-    if len(sizes) != 1 or 0 in sizes or sum(sizes) * codes != code.size:
-        raise TrimDataError("the sweep does not hold every code equally often")
-    for group in groups:
-        if np.any(np.diff(group) != 1):
-            raise TrimDataError("the rows of one code are not contiguous")
-    return groups
+def sample_at(time, values, times):
+    """Each row of values, interpolated at the given times: an array [row, time]."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if time.ndim != 1 or values.ndim != 2 or values.shape[1] != time.size or time.size < 2:
+        raise TrimDataError("the time and the values do not fit")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise TrimDataError("the run holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise TrimDataError("the time does not rise")
+    if np.any(times < time[0]) or np.any(times > time[-1]):
+        raise TrimDataError("a sample time lies outside the run")
+    return np.array([np.interp(times, time, row) for row in values])
 
 
-def trip_point(sweep, output, level):
-    """Swept value at which the output crosses the level, interpolated.
+def bit_steps(levels, states, mid_code, bits, tolerance):
+    """Trip point at mid code and the step of toggling each bit from it, per channel.
 
-    The scan may run in either direction and the output may rise or fall. It
-    must cross exactly once, because a second crossing is chatter or a broken scan.
+    states lists the code of each column of levels. Each bit's step is read
+    where two neighbouring states differ in that bit alone (the mean where
+    that happens more than once), signed as a toggle away from the mid code. Every mid-code state must repeat the first
+    within tolerance, or the scan has hysteresis or did not settle.
     """
-    sweep = np.asarray(sweep, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if sweep.ndim != 1 or sweep.shape != output.shape or sweep.size < 2:
-        raise TrimDataError("the sweep and the output must be equal 1-D arrays")
-    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(output))):
-        raise TrimDataError("the scan holds a value that is not finite")
-    steps = np.diff(sweep)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise TrimDataError("the sweep is not monotonic")
-    above = output > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    if edges.size != 1:
-        raise TrimDataError(f"the output crosses {level} {edges.size} times")
-    index = edges[0]
-    y0, y1 = output[index], output[index + 1]
-    x0, x1 = sweep[index], sweep[index + 1]
-    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape[1] != len(states):
+        raise TrimDataError("one column of trip points a state is needed")
+    if not np.all(np.isfinite(levels)):
+        raise TrimDataError("a trip point is not finite")
+    mids = [i for i, state in enumerate(states) if state == mid_code]
+    if len(mids) < 2:
+        raise TrimDataError("the scan must visit the mid code at least twice")
+    drift = np.max(np.abs(levels[:, mids] - levels[:, mids[:1]]))
+    if drift > tolerance:
+        raise TrimDataError(f"the mid-code trip points differ by {drift * 1e3:.3g} mV over the scan")
+    mid = np.mean(levels[:, mids], axis=1)
+    steps = np.empty((levels.shape[0], bits))
+    for k in range(bits):
+        pairs = [i for i in range(1, len(states)) if states[i] ^ states[i - 1] == 1 << k]
+        if not pairs:
+            raise TrimDataError(f"bit {k} never changes alone in the scan")
+        away = [-1 if (states[i] >> k) & 1 == (mid_code >> k) & 1 else 1 for i in pairs]
+        steps[:, k] = np.mean([sign * (levels[:, i] - levels[:, i - 1]) for sign, i in zip(away, pairs)], axis=0)
+    return mid, steps
 
 
-def pedestal_table(scans, level):
-    """Trip points as an array [channel, code] from one (sweeps, outputs) pair per code.
+def check_spread(pedestals, minimum):
+    """Fail when the channels spread by less than minimum rms: they would be equal copies."""
+    spread = dispersion(pedestals)
+    if spread < minimum:
+        raise TrimDataError(f"the pedestals spread by {spread * 1e3:.3g} mV rms, under {minimum * 1e3:.3g} mV: "
+                            "the channels carry no mismatch of their own")
+    return spread
 
-    The sweep may be shared by every channel or given per channel.
+
+def pedestals_from_steps(mid, steps, mid_code, codes):
+    """Pedestal of every code as an array [channel, code]: the mid-code level plus the bit steps.
+
+    steps[:, k] is the change when bit k is toggled from the mid code, so it is
+    the change of setting bit k where the mid code clears it and of clearing it
+    where the mid code sets it.
     """
-    columns = []
-    for sweep, outputs in scans:
-        outputs = np.asarray(outputs, dtype=float)
-        try:
-            sweeps = np.broadcast_to(np.asarray(sweep, dtype=float), outputs.shape)
-        except ValueError:
-            raise TrimDataError("the sweeps do not fit the outputs") from None
-        columns.append([trip_point(x, y, level) for x, y in zip(sweeps, outputs)])
-    table = np.array(columns, dtype=float).T
-    if table.ndim != 2 or table.shape[1] < 2:
-        raise TrimDataError("a pedestal table needs at least two codes")
+    mid = np.asarray(mid, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if mid.ndim != 1 or steps.ndim != 2 or steps.shape[0] != mid.size:
+        raise TrimDataError("one mid-code level and one row of bit steps a channel are needed")
+    if not (np.all(np.isfinite(mid)) and np.all(np.isfinite(steps))):
+        raise TrimDataError("a level or a step is not finite")
+    bits = steps.shape[1]
+    if codes != 1 << bits or not 0 <= mid_code < codes:
+        raise TrimDataError(f"{bits} bits do not make {codes} codes around {mid_code}")
+    table = np.repeat(mid[:, None], codes, axis=1)
+    for k in range(bits):
+        set_at_mid = (mid_code >> k) & 1
+        per_bit = steps[:, k] * (-1 if set_at_mid else 1)
+        change = np.array([((code >> k) & 1) - set_at_mid for code in range(codes)])
+        table = table + per_bit[:, None] * change[None, :]
     return table
 
 
@@ -171,11 +193,13 @@ def read_bounds(path, channels):
     return low, high
 
 
-def fire_points(low, high, start_low, start_high, resolution):
-    """Middle of each channel's final bracket, after checking it is a narrowed start bracket.
+def fire_points(low, high, start_low, start_high, steps):
+    """Middle of each channel's final bracket, after checking it is a bisected start bracket.
 
-    The start bounds must have been tested (the low one did not fire, the high one did),
-    and a bisection can only move each bound inward, onto a value it tried.
+    A bisection of steps halvings only moves each bound inward, onto a value it
+    tried, and leaves a bracket of the start width over 2**steps. A final
+    bracket that still has a start bound as an end was never tested there, so
+    its 50% point may lie outside the start bracket, and that fails.
     """
     low, high, start_low, start_high = (np.asarray(value, dtype=float)
                                         for value in (low, high, start_low, start_high))
@@ -183,11 +207,17 @@ def fire_points(low, high, start_low, start_high, resolution):
         raise TrimDataError("one bracket per channel is needed")
     if not all(np.all(np.isfinite(value)) for value in (low, high, start_low, start_high)):
         raise TrimDataError("a bound is not finite")
+    if np.any(start_high <= start_low):
+        raise TrimDataError("a start bracket is empty")
     slack = 1e-6 * np.maximum(np.abs(start_high), 1.0)
     if np.any(low < start_low - slack) or np.any(high > start_high + slack) or np.any(high <= low):
         raise TrimDataError("a final bracket lies outside its start bracket or is empty")
-    if np.any(high - low > resolution):
-        raise TrimDataError(f"a bracket is wider than {resolution}")
+    width = (start_high - start_low) / 2 ** steps
+    if np.any(np.abs((high - low) - width) > slack):
+        raise TrimDataError(f"a final bracket is not its start bracket halved {steps} times")
+    at_end = np.flatnonzero((np.abs(low - start_low) < slack) | (np.abs(high - start_high) < slack))
+    if at_end.size:
+        raise TrimDataError(f"the 50% points of channels {at_end.tolist()} may lie outside their start brackets")
     return (low + high) / 2
 
 

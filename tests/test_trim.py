@@ -5,55 +5,12 @@ from ketfe import trim
 from ketfe.trim import TrimDataError
 
 
-def step_scan(trip, rising=True, start=0.5, stop=0.7, points=201, low=0.0, high=1.2):
-    sweep = np.linspace(start, stop, points)
-    fired = sweep > trip if rising else sweep < trip
-    return sweep, np.where(fired, high, low)
-
-
 def linear_table(offsets, lsb=2.3e-3, base=0.6, codes=32, mid=16):
     code = np.arange(codes)
     return base + np.asarray(offsets)[:, None] + lsb * (code - mid)[None, :]
 
 
 # TRIP POINTS
-
-def test_trip_point_of_a_known_step():
-    sweep, output = step_scan(0.6123)
-    assert trim.trip_point(sweep, output, 0.6) == pytest.approx(0.6123, abs=1e-3)
-
-
-def test_trip_point_interpolates_a_ramp():
-    sweep = np.linspace(0.0, 1.0, 11)
-    assert trim.trip_point(sweep, 2.0 * sweep, 0.5) == pytest.approx(0.25)
-
-
-def test_trip_point_either_direction():
-    sweep, output = step_scan(0.6123)
-    down = trim.trip_point(sweep[::-1], output[::-1], 0.6)
-    falling = trim.trip_point(*step_scan(0.6123, rising=False), 0.6)
-    assert down == pytest.approx(0.6123, abs=1e-3)
-    assert falling == pytest.approx(0.6123, abs=1e-3)
-
-
-@pytest.mark.parametrize("damage", ["nan", "never", "chatter", "unsorted", "short", "length"])
-def test_garbled_scan_raises(damage):
-    sweep, output = step_scan(0.6123)
-    if damage == "nan":
-        output[50] = np.nan
-    elif damage == "never":
-        output[:] = 0.0
-    elif damage == "chatter":
-        output[20] = 1.2
-    elif damage == "unsorted":
-        sweep[10], sweep[11] = sweep[11], sweep[10]
-    elif damage == "short":
-        sweep, output = sweep[:1], output[:1]
-    elif damage == "length":
-        output = output[:-1]
-    with pytest.raises(TrimDataError):
-        trim.trip_point(sweep, output, 0.6)
-
 
 def test_missing_scan_file_raises(tmp_path):
     with pytest.raises(TrimDataError):
@@ -74,36 +31,112 @@ def test_scan_file_with_wrong_columns_raises(tmp_path):
         trim.read_vectors(path, 2)
 
 
-def test_split_by_code_known_answer():
-    groups = trim.split_by_code([0, 0, 0, 1, 1, 1, 2, 2, 2], 3)
-    assert [group.tolist() for group in groups] == [[0, 1, 2], [3, 4, 5], [6, 7, 8]]
+STATES = [16, 17, 19, 23, 31, 15, 16]
 
 
-@pytest.mark.parametrize("code", [[0, 0, 1, 1, 2], [0, 1, 0, 1, 2, 2], [0, 0, 1, 1, 3, 3],
-                                  [0, 0, 1.2, 1, 2, 2], [0, 0, np.nan, 1, 2, 2]])
-def test_split_by_code_garbled_raises(code):
+def scan_levels(offsets, lsb=2.3e-3, base=0.6, states=STATES):
+    """Trip points of a linear trim DAC at each state of the scan."""
+    offsets = np.asarray(offsets, dtype=float)
+    return base + offsets[:, None] + lsb * (np.array(states) - 16)[None, :]
+
+
+def test_sample_at_interpolates_each_row():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    values = np.vstack([time * 10, -time])
+    assert trim.sample_at(time, values, [0.5, 3.0]).tolist() == [[5.0, 30.0], [-0.5, -3.0]]
+
+
+@pytest.mark.parametrize("damage", ["outside", "unsorted", "nan", "shape"])
+def test_sample_at_garbled_raises(damage):
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    values = np.vstack([time, time])
+    times = [0.5, 3.0]
+    if damage == "outside":
+        times = [0.5, 4.5]
+    elif damage == "unsorted":
+        time = np.array([0.0, 2.0, 1.0, 4.0])
+    elif damage == "nan":
+        values[1, 2] = np.nan
+    elif damage == "shape":
+        values = values[:, :-1]
     with pytest.raises(TrimDataError):
-        trim.split_by_code(code, 3)
+        trim.sample_at(time, values, times)
 
 
-def test_pedestal_table_from_scans():
-    trips = [[0.60, 0.61], [0.62, 0.63], [0.64, 0.65]]
-    scans = []
-    for row in trips:
-        pairs = [step_scan(value) for value in row]
-        scans.append((pairs[0][0], np.array([output for _, output in pairs])))
-    table = trim.pedestal_table(scans, 0.6)
-    assert table.shape == (2, 3)
-    assert np.allclose(table, np.array(trips).T, atol=1e-3)
+def test_read_vectors_with_scale(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 0.5 0 0.1\n1e-9 0.6 1e-9 0.2\n")
+    assert trim.read_vectors(path, 2, with_scale=True).tolist() == [[0.0, 1e-9], [0.5, 0.6], [0.1, 0.2]]
 
 
-def test_pedestal_table_with_a_sweep_per_channel():
-    sweep, output = step_scan(0.6123)
-    shifted = (np.array([sweep, sweep + 0.01]), np.array([output, output]))
-    table = trim.pedestal_table([shifted, shifted], 0.6)
-    assert np.allclose(table[:, 0], [0.6123, 0.6223], atol=1e-3)
+def test_bit_steps_known_answer():
+    offsets = [0.004, -0.006]
+    mid, steps = trim.bit_steps(scan_levels(offsets), STATES, 16, 5, 0.05e-3)
+    assert mid == pytest.approx(0.6 + np.array(offsets))
+    assert steps == pytest.approx(np.array([[1, 2, 4, 8, -16]] * 2) * 2.3e-3)
+
+
+def test_bit_steps_swapped_polarity():
+    mid, steps = trim.bit_steps(scan_levels([0.0], lsb=-2.3e-3), STATES, 16, 5, 0.05e-3)
+    assert steps[0] == pytest.approx(np.array([-1, -2, -4, -8, 16]) * 2.3e-3)
+
+
+def test_bit_steps_from_mid_code_and_back():
+    states = [16, 17, 16, 18, 16, 20, 16, 24, 16, 0, 16]
+    mid, steps = trim.bit_steps(scan_levels([0.001], states=states), states, 16, 5, 0.05e-3)
+    assert steps[0] == pytest.approx(np.array([1, 2, 4, 8, -16]) * 2.3e-3)
+
+
+def test_bit_steps_unequal_bits_in_both_orders():
+    states = STATES
+    codes = np.array(states)
+    for weights in ([1.0, 2.1, 3.9, 8.2, 15.5], [1.2, 1.9, 4.1, 7.8, 16.4]):
+        level = 0.6 + 1e-3 * sum(w * ((codes >> k) & 1) for k, w in enumerate(weights))
+        mid, steps = trim.bit_steps(level[None, :], states, 16, 5, 0.05e-3)
+        assert steps[0] == pytest.approx(1e-3 * np.array(weights[:4] + [-weights[4]]))
+
+
+def test_bit_steps_fails_on_hysteresis_or_a_missing_toggle():
+    levels = scan_levels([0.0, 0.0])
+    levels[1, -1] += 0.2e-3
     with pytest.raises(TrimDataError):
-        trim.pedestal_table([(sweep[:-1], np.array([output, output]))] * 2, 0.6)
+        trim.bit_steps(levels, STATES, 16, 5, 0.05e-3)
+    for states in (STATES[:-2] + [16], [16, 17, 19, 23, 31, 16], [16, 17, 19, 23, 31, 15]):
+        with pytest.raises(TrimDataError):
+            trim.bit_steps(scan_levels([0.0], states=states), states, 16, 5, 0.05e-3)
+
+
+def test_check_spread_fails_on_equal_channels():
+    assert trim.check_spread([0.600, 0.602, 0.604, 0.606], 1e-3) == pytest.approx(np.sqrt(5) * 1e-3)
+    with pytest.raises(TrimDataError):
+        trim.check_spread([0.6] * 16, 1e-3)
+    with pytest.raises(TrimDataError):
+        trim.check_spread([0.6001, 0.6, 0.6002, 0.5999], 1e-3)
+
+
+def test_pedestals_from_steps_rebuild_a_linear_table():
+    offsets = [0.004, -0.006, 0.0]
+    mid, steps = trim.bit_steps(scan_levels(offsets), STATES, 16, 5, 0.05e-3)
+    table = trim.pedestals_from_steps(mid, steps, 16, 32)
+    assert table == pytest.approx(linear_table(offsets))
+
+
+def test_pedestals_from_steps_unequal_bits():
+    steps = np.array([[1.0, 2.0, 4.5, 7.0, -15.0]]) * 1e-3
+    table = trim.pedestals_from_steps([0.6], steps, 16, 32)
+    assert table[0, 16] == pytest.approx(0.6)
+    assert table[0, 0] == pytest.approx(0.585)
+    assert table[0, 31] == pytest.approx(0.6 + 14.5e-3)
+    assert table[0, 15] == pytest.approx(0.585 + 14.5e-3)
+
+
+def test_pedestals_from_steps_rejects_bad_input():
+    with pytest.raises(TrimDataError):
+        trim.pedestals_from_steps([0.6], np.ones((1, 4)), 16, 32)
+    with pytest.raises(TrimDataError):
+        trim.pedestals_from_steps([0.6, 0.6], np.ones((1, 5)), 16, 32)
+    with pytest.raises(TrimDataError):
+        trim.pedestals_from_steps([np.nan], np.ones((1, 5)), 16, 32)
 
 
 # CODE PICKING
@@ -253,17 +286,26 @@ def test_fire_points_known_answer():
     points = np.array([0.93, 1.17, 0.801])
     start_low, start_high = points - 0.2, points + 0.3
     low, high = bisect(points, start_low, start_high, 8)
-    assert trim.fire_points(low, high, start_low, start_high, 2e-3) == pytest.approx(points, abs=1e-3)
+    assert trim.fire_points(low, high, start_low, start_high, 8) == pytest.approx(points, abs=1e-3)
 
 
 def test_fire_points_rejects_a_wide_or_escaped_bracket():
     start_low, start_high = np.array([0.8, 0.9]), np.array([1.3, 1.4])
     low, high = bisect(np.array([1.0, 1.1]), start_low, start_high, 4)
     with pytest.raises(TrimDataError):
-        trim.fire_points(low, high, start_low, start_high, 2e-3)
+        trim.fire_points(low, high, start_low, start_high, 8)
     low, high = bisect(np.array([1.0, 1.1]), start_low, start_high, 8)
     for bad_low, bad_high in ((low - 0.3, high), (low, high + 0.2), (high, low), (low[:1], high[:1])):
         with pytest.raises(TrimDataError):
-            trim.fire_points(bad_low, bad_high, start_low, start_high, 2e-3)
+            trim.fire_points(bad_low, bad_high, start_low, start_high, 8)
     with pytest.raises(TrimDataError):
-        trim.fire_points(low, np.array([high[0], np.nan]), start_low, start_high, 2e-3)
+        trim.fire_points(low, np.array([high[0], np.nan]), start_low, start_high, 8)
+
+
+@pytest.mark.parametrize("points", [[0.79, 1.1], [1.0, 1.41], [0.81, 1.1], [1.0, 1.395]])
+def test_fire_points_fails_when_a_point_may_lie_outside(points):
+    """A point beyond a start bound, or within the last step of it, leaves that bound untested."""
+    start_low, start_high = np.array([0.8, 0.9]), np.array([1.3, 1.4])
+    low, high = bisect(np.array(points), start_low, start_high, 5)
+    with pytest.raises(TrimDataError):
+        trim.fire_points(low, high, start_low, start_high, 5)
