@@ -87,8 +87,12 @@ def main():
     ileak = os.environ.get("SIGNOFF_ILEAK", "0")
     codes = "\n".join(f"rcode{bit} inj{bit} vddd 1k" for bit in range(8))
 
+    # The preamplifier's margin is judged at each detector capacitance, the
+    # others once a corner, so a run measures only the loops judged in it.
+    judged = [loop for loop in LOOPS if (loop[0] == "preamp") == ("SIGNOFF_CDET" in os.environ)]
+
     failed = False
-    for name, cell, net, instance in LOOPS:
+    for name, cell, net, instance in judged:
         with open(os.path.join(root, SCHEMATICS, f"{cell}.spice")) as handle:
             fingers = gate_fingers(handle.read(), cell, net)
         cells = os.path.join(folder, f"cells_{name}.spice")

@@ -20,21 +20,21 @@ xvth xdut.sha vth 0 bench_threshold
 xload hit_load hit vddd 0 sg13g2_buf_1
 
 * SENSOR PULSES
-* 1 fC to set the threshold, then 1.25 fC at 2 us and 10 fC at 4 us, each 2 ns long.
+* 1 fC to set the threshold, then 1.25 fC at 2 us and 10 fC at 3 us, each 2 ns long.
 isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0
 + 2u 0 2.0002u {1.25*i1fc} 2.0018u {1.25*i1fc} 2.002u 0
-+ 4u 0 4.0002u {10*i1fc} 4.0018u {10*i1fc} 4.002u 0)
++ 3u 0 3.0002u {10*i1fc} 3.0018u {10*i1fc} 3.002u 0)
 
 .control
 set num_threads=1
 save v(xdut.sha) v(vth) v(hit)
-tran 0.1n 5u 0 0.5n
+tran 0.1n 3.2u 0 0.5n
 meas tran pedestal find v(xdut.sha) at=290n
 meas tran threshold find v(vth) at=1.9u
 meas tran t_small when v(hit)=0.57 rise=1 from=2u to=2.2u
-meas tran t_large when v(hit)=0.57 rise=1 from=4u to=4.2u
+meas tran t_large when v(hit)=0.57 rise=1 from=3u to=3.2u
 let delay_small_ns = (t_small - 2u) * 1e9
-let delay_large_ns = (t_large - 4u) * 1e9
+let delay_large_ns = (t_large - 3u) * 1e9
 let walk = delay_small_ns - delay_large_ns
 let amp_1fc_mv = (threshold - pedestal) * 1000
 echo "threshold_mv = $&amp_1fc_mv"
