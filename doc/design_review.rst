@@ -4,9 +4,11 @@ Design review
 The channel plan was reviewed twice before and during the first transistor
 cut. Reviewers had only the specification and the plan, and each finding below
 came with a worked failing case. The first review worked its cases by hand and
-in closed form; the second by reading the plan and the specification, without
-simulation. The table keeps each finding, how the design answers it and the
-bench or run that shows it.
+in closed form, the second by reading the plan and the specification, without
+simulation. Two more reviews followed the first transistor cut. One read its
+netlists and ran single-corner simulations and a CI run of it (R10 to R14),
+and one read the work planned after it (R15 to R19). The table keeps each
+finding, how the design answers it and the bench or run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +119,97 @@ bench or run that shows it.
        the single-crossing timing mode.
      - burst bench with a code of 1.16 fC, just above the 1 fC threshold, at
        every corner
+   * - R10
+     - At tt the first cut's gain was 83 to 84 mV/fC up to 2 fC, then +10% at
+       3 fC and +34% at 4 fC, with a clip from about 6 fC. The response
+       expanded before it clipped, so scans at 1 to 4 fC would calibrate the
+       gain wrongly and no model could be linear within 5% to 4 fC.
+     - degrades calibration, breaks the linearity stretch
+     - The preamplifier and booster are linear to 8 fC, so the expansion was
+       in the shaper's gain stage, whose feedback pair lost its drain
+       headroom. The mirror is cascoded and the pair drains into the cascode
+       sources, at unchanged gain.
+     - pulse bench prints lin_dev_pct, the largest gain deviation over 0.5,
+       2, 3 and 4 fC, held to 5% at every corner by a row of the project's
+       own configuration
+   * - R11
+     - CI took 72 minutes on 8 cores. Transients stepped at their print step
+       (the pulse bench at 0.05 ns over 6.3 us, the burst bench at 0.2 ns over
+       23 us) and each trim sample took 26 to 40 minutes. A 2-core CI machine
+       would need about four hours against CI's 120 minutes.
+     - blocks every landing on a 2-core machine
+     - Every transient has a largest step chosen for its measurements, the
+       trim bench was rebuilt (R15), and each run computes only what its rows
+       judge. CI is held to 30 minutes on 8 cores and 150 processor-minutes.
+     - processor and wall time of .ci/run on a clean clone, with the time of
+       each bench, in the README
+   * - R12
+     - Peaking was 29.38 ns at ss_hot and 19.47 ns at ff_cold on the
+       schematic, because rppd and cap_cmim move together. Extracted wiring
+       adds capacitance on the nodes that set the rise time, so ss_hot would
+       likely fail once extracted.
+     - breaks peaking on the extracted core
+     - The shaper's output capacitor is the gate of an NMOS instead of a
+       cap_cmim, so one time constant no longer follows cap_cmim. The spread
+       fell from 1.51 to 1.41.
+     - peaking row at every corner
+   * - R13
+     - The injector's step from code 127 to 128 was 0.040 to 0.058 fC over six
+       mismatch samples at tt, while the step row was judged without
+       mismatch.
+     - breaks the step limit on silicon
+     - DAC units of 0.5/16 um and VINJREF lowered to 0.184 V (0.0359 fC a
+       code, 8.19 fC full scale at ff_cold). The step figure covers every
+       carry of all 256 codes.
+     - inj_step row on three mismatch samples at every corner
+   * - R14
+     - Every leaf schematic is a grid of devices joined by net labels, so the
+       stacks, pairs and mirrors cannot be read from the sheet.
+     - degrades review and reuse
+     - Planned for later work: each leaf redrawn with the signal left to
+       right, supplies at top and bottom, stacks upright and wires between
+       devices.
+     - reading each sheet, not done yet
+   * - R15
+     - The trim bench's fire search was most of its cost (about 15 of 24
+       processor-minutes a tt sample). Removing the pedestal scan alone would
+       leave about 180 processor-minutes for 12 samples.
+     - blocks landing on 2-core machines
+     - The pedestals come from one transient in which a servo holds each
+       channel's threshold at its trip point while the trim bits step, and
+       codes are picked from the sum of each channel's measured bit steps.
+       The fire search is one five-step bisection at the picked codes from a
+       bracket set by the static trip point.
+     - trim bench time in the README's table of bench times
+   * - R16
+     - A deck per trim channel draws the same mismatch in every run, because
+       the kit's draws follow netlist order from the header's seed. Every
+       pedestal would be equal and thr_disp would read 0.
+     - lets a locked row pass on a wrong figure
+     - A sample's 16 channels stay in one deck, and the run fails when the
+       mid-code pedestals spread by less than 1 mV rms.
+     - trim bench at every corner and sample
+   * - R17
+     - The loop bench broke each loop at a device found by name. In an
+       extracted netlist the devices are renumbered and split into fingers,
+       so all four phase-margin rows would fail.
+     - breaks four locked rows once the core is drawn
+     - Each loop is broken by net, moving every finger whose gate is on it,
+       and the finger count is checked against the schematic.
+     - loop bench at every corner; on extracted netlists once the channel
+       configuration simulates them
+   * - R18
+     - A model fitted to the channel's own pulse matches the 2 fC peak by
+       construction, and a planted slip moves transistors and model
+       together, so the agreement row cannot fail.
+     - lets the agreement row pass on nothing
+     - The model takes its parameters from block simulations only and is
+       compared with the whole transistor channel.
+     - model bench and model fault, not built yet
+   * - R19
+     - A linear range to 6 fC cannot fit at ss_cold, where the pedestal is
+       0.57 V and the gain 104 mV/fC on a 1.14 V supply.
+     - makes the linearity target infeasible
+     - The target is 5% from 0.5 to 4 fC at every corner, with a clean clip
+       above.
+     - as R10
