@@ -283,6 +283,119 @@ Extracted core
   over 3 minutes of processor time a sample on the extracted core. The
   channel rows stay on the schematics until the trim bench is cheap.
 
+Crossings
+---------
+
+We ran ``make crossings`` once on 2026-12-22 (started 17:13 UTC, after
+``make build``), outside CI: the benches pulse, walk, noise, disc, inject,
+loop, oppoint and power, one after the other, at the four crossing corners
+of benches/crossings.toml. It took 17 min 39 s of wall time and 45.9 minutes
+of processor time (2740 s user, 15 s system, /usr/bin/time -v on 8 cores).
+All 32 runs finished and printed their figures; make ended with status 2
+because three rows were missed, all at ss_hot_bcs. The Makefile target
+needed no change. The runs are on the schematics of every cell (the rows
+say "on the schematic"), so they compare with the locked corners' runs on
+the schematics, not with the table above, which had three cells extracted.
+
+The crossings are slow_cold_typ (ss, -30 C, 1.14 V, typical passives),
+fast_hot_low (ff, 85 C, 1.14 V, typical passives), ss_hot_bcs (ss, 85 C,
+1.14 V, bcs passives) and ff_cold_wcs (ff, -30 C, 1.26 V, wcs passives). All
+at 5 pF. Where two values are given they are at 0 and 100 nA (pulse and
+walk), or at 0.5 and 5 pF (pm_preamp). The injector step is the nominal
+step, then the range over the three mismatch samples that the row judges.
+The disc delays are at 19 mV and 800 mV of overdrive. The margin is the least saturation margin of the oppoint bench,
+with the device that has it.
+
+=================  =============  =============  ==============  ==============
+Figure             slow_cold_typ  fast_hot_low   ss_hot_bcs      ff_cold_wcs
+=================  =============  =============  ==============  ==============
+Gain (mV/fC)       94.73, 94.68   63.16, 63.59   56.73, 56.92 *  101.55, 101.80
+Peaking (ns)       23.60, 23.59   24.45, 24.35   20.76, 20.73    27.38, 27.32
+lin_dev (%)        1.80           1.51           1.99            1.40
+Walk (ns)          9.34, 9.32     10.02, 9.96    8.57, 8.55      11.18, 11.14
+ENC (e)            499.1          687.8          792.6           443.3
+inj_1fc (%)        1.14           0.07           10.27           9.48
+inj_4fc (%)        1.14           0.06           10.30           9.46
+Step (fC)          0.0356;        0.0360;        0.0323;         0.0394;
+                   0.0375-0.0433  0.0381-0.0436  0.0339-0.0384   0.0419-0.0488
+Full scale (fC)    9.06           9.17           8.22            10.03
+pm_preamp (deg)    76.25, 81.10   80.51, 78.51   66.25, 65.53    79.98, 91.43
+pm_booster (deg)   92.79          96.75          98.22           90.69
+pm_shaper (deg)    57.51          48.93          40.36 *         62.97
+pm_injref (deg)    72.37          70.00          74.55           66.43
+Power (mW)         0.361          0.404          0.377           0.453
+Margin (mV)        62.5, booster  7.2, booster   20.2, shaper    53.8, booster
+                   MPS            MK             MPR             MI
+Delay 19 mV (ns)   4.18           4.24           4.63            3.69
+Delay 800 mV (ns)  2.76           2.37           2.73            2.30
+Disc walk (ns)     1.42           1.87           1.90            1.39
+Hysteresis (mV)    0.74           0.58           1.04            0.42
+Trim LSB (mV)      1.85           2.72           2.64            2.00
+Trim range (mV)    57.3           84.3           81.8            61.9
+=================  =============  =============  ==============  ==============
+
+A star marks a missed row.
+
+Every pulse run fired on the 2 fC hit and on the 2 fC hits 100 ns and 1 us
+after a 10 fC hit, and the 10 fC hit stayed over threshold for 31 to 56 ns.
+The locked rows are judged at the crossings too, and every other row
+printed was met: peaking, lin_dev, walk, enc, the four injector rows, the
+preamplifier, booster and injector reference phase margins, and power (a row the
+lock states at tt only, 0.36 to 0.45 mW here). The disc and oppoint benches
+have no rows.
+
+The rows missed, all at ss_hot_bcs:
+
+- gain: 56.725 mV/fC at 0 nA and 56.92 at 100 nA, against at least 60. A
+  hand run of the pulse deck at 1 fC with each stage probed, at ss_hot_bcs
+  and again with the wcs passives of ss_hot (same transistors, temperature
+  and supply), gave 56.7 and 69.1 mV/fC. Against wcs, the preamplifier's
+  output peak is 11% lower (7.71 against 8.71 mV), the booster's gain 5%
+  higher (3.56 against 3.38), the shaper's coupling 2% lower and the
+  shaper's own gain 10% lower (2.27 against 2.52). rhigh is 1020 ohm/sq at
+  bcs and 1700 at wcs. The preamplifier's peak falls although Cf (cap_cmim)
+  is 10% smaller at bcs, which points to its rhigh Rf, whose Rf Cf is short
+  against the preamplifier's rise. We take it that the shaper loses gain
+  because a smaller rhigh RS1 leaves more of the input degeneration to 1/gm of MA and MR1,
+  which is largest at ss and 85 C. The locked corners put ss with wcs
+  passives, which hold the gain up. fast_hot_low (ff and 85 C at typical
+  passives) is at 63.2 mV/fC, 5% above the limit, so the low end is set by
+  heat and low rhigh together.
+- pm_shaper: 40.36 deg (40.45 at 0.5 pF) against at least 45. The loop
+  command's own log gives the unity gain at 51.1 MHz. A second loop run at
+  ss_hot gives 54.8 deg at 35.6 MHz. Between the two,
+  the phase of the return ratio at one frequency moves by at most 3.3 deg
+  (-125.1 and -127.7 deg at 35.5 MHz, -135.7 and -139.0 deg at 50 MHz),
+  while its magnitude is 1.4 to 1.6 times higher at bcs from 1 to 100 MHz.
+  The low passives (RS2 in rhigh, CC in cap_cmim) raise the loop gain, and
+  the unity-gain point moves up to where the slow transistors' poles have already
+  taken the phase. fast_hot_low is the next lowest, at 48.93 deg.
+- enc_typ: 792.6 e against 700. This is a stretch row the lock states at tt
+  only; it is printed at the crossing because the configuration judges every
+  row there. The enc row (900 e) is met. ss_hot_bcs has the highest ENC of
+  the crossings (its shortest peaking, 20.7 ns, and its lowest rhigh Rf
+  both raise it; we have not broken it down).
+
+Not rows, but below the plan's 50 mV saturation budget: at fast_hot_low the
+booster's sink MK has 7.2 mV. Its drain is the summing node F, which rests
+at the input device's Vgs, only 189 mV at ff and 85 C, while MK needs
+182 mV (hand operating point of the oppoint deck: MK at 1.96 uA, the
+booster output resting at 0.469 V). At ss_hot_bcs the shaper's mirror
+device MPR has 20.2 mV. The injector is near its limits where Cinj follows
+the passives: 8.22 fC full scale at ss_hot_bcs against at least 8, and a
+0.0488 fC step in one sample at ff_cold_wcs against at most 0.05. The trim
+LSB is lowest at slow_cold_typ (1.85 mV), as at ss_cold.
+
+Besides ``make crossings`` we ran, one at a time afterwards: the loop bench
+again at ss_hot_bcs (same figures; its log holds the unity-gain
+frequencies) and once at ss_hot, the oppoint bench again at slow_cold_typ
+and fast_hot_low (same figures, to read the device names), and by hand the
+1 fC pulse deck at ss_hot_bcs with bcs and with wcs passives and the
+oppoint deck at fast_hot_low with MK probed. Each took under a minute.
+
+No circuit was changed; the three misses and the two margins are listed in
+signoff/pending for the lead to decide on a mend.
+
 Project plumbing
 ----------------
 
