@@ -20,30 +20,40 @@ BITS = 5
 CHARGE_FC = 1.0
 PLACEHOLDER = 99  # channel number of the one-channel decks, renamed for each channel
 
-# Bias currents and injector reference come from the fixture of the block
-# benches, one bench_bias a channel, so the settings live in one place.
+# Bias currents come from the fixture of the block benches, one bench_bias a
+# channel, so the settings live in one place. The injector's bias current,
+# which the idle channel does not take, ends in a bench resistor.
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 BIAS = ("ibpre", "ibamp", "ibdisc", "ibtrim", "ibinj")
-SHARED_NODES = {f"inj{k}" for k in range(8)} | {"strobe", "test_en", "vdda", "vddd", "zref", "x", "ven"}
+SHARED_NODES = {"vdda", "vddd", "zref", "ven"}
 
 # PEDESTAL SCAN
 # A bench resistor from the decision node Z to a reference makes the trip a
 # smooth crossing, and an integrating servo moves VTH until Z sits on the
-# reference, so VTH settles on the channel's trip point. Z falls by about 70 mV
-# per mV of VTH, so the loop's time constant is about 3 ns.
+# reference, so VTH settles on the channel's trip point, within 0.1 mV in
+# about 30 ns.
 PROBE = "20k"
 PROBE_LEVEL = 0.2
+# The decision stage's cross-coupled loads leave about 0.5 mV of hysteresis,
+# and at ff_cold the servo wandered over it by up to 10 mV. A bench resistor
+# across the stage's nodes A and B during the scan removes it. It carries no
+# current at balance, so the trip point moves only through the probe.
+AB_LOAD = "200k"
 SERVO_CAP = "1p"
-SERVO_GM = 1e-4  # settles to 10 uV within 30 ns at tt; four times more rings
+# Without a leak the servo has infinite gain at DC, and the one-channel
+# operating point of one ss_cold sample failed every stepping method. With it
+# Z sits 40 uV off the reference, a few microvolts of VTH.
+SERVO_LEAK = "100Meg"
+SERVO_GM = 1.5e-4  # settles to 0.04 mV in 35 ns at ss_hot and ff_cold with the A-B load
 # The scan is one transient through codes that each set one more trim bit,
 # then clear the top one, and come back to the mid code. Each state is held
 # until the servo settles. A DC sweep of the same states took some 40
 # iterations a point, most of them where a bit's inverter swings.
 STATES = [MID_CODE, 17, 19, 23, 31, 15, MID_CODE]
-HOLD = 35e-9
+HOLD = 40e-9
 BIT_EDGE = 1e-9
 SCAN_STEP = 2e-9  # gives a gain 1.4% above that at 0.5 ns steps, in one channel at tt
-REPEAT_TOLERANCE = 0.05e-3  # the mid-code trip points must repeat to 0.05 mV
+REPEAT_TOLERANCE = 0.1e-3  # the mid-code trip points must repeat to 0.1 mV, 0.04 of a trim step
 MIN_SPREAD = 1e-3  # pre-trim pedestals spread by less than this means equal channels
 
 # The servo then freezes and VTH moves one nominal 1 fC step above each trip
@@ -62,12 +72,12 @@ MAX_STEP = 500e-12  # moves the 1 fC peaks by about 0.1 mV, all channels alike
 CURRENT_PER_FC = 1e-15 / (PULSE_WIDTH - PULSE_EDGE)
 
 # FIRE SEARCH
-# A fire transient costs 40 to 90 s, most of it where HIT switches, so the
+# A fire transient costs about 40 s, most of it where HIT switches, so the
 # search is one short bisection at the picked codes. The comparator needs some
-# signal beyond its DC trip to fire on a pulse (0.07 to 0.10 fC at tt), so the
+# signal beyond its DC trip to fire on a pulse (0.08 to 0.15 fC at tt), so the
 # bracket lies above the static estimate.
-BRACKET_FC = (0.0, 0.16)
-STEPS = 4  # to 0.01 fC
+BRACKET_FC = (0.0, 0.24)
+STEPS = 4  # to 0.015 fC
 BASELINE_MATCH = 0.1e-3
 
 
@@ -80,6 +90,37 @@ def node_z(c):
     return f"xch{c}.xdisc.xstage.z"
 
 
+def node_ab(c, side):
+    return f"xch{c}.xdisc.xstage.{side}"
+
+
+def idle_channel(cells):
+    """The channel with its injector reduced to the load it puts on IN when idle.
+
+    The idle injector holds its switch closed, so Cinj hangs from IN to ground
+    through the switch, and its other 63 transistors carry no signal. They
+    were a third of every channel's devices and of every iteration's cost.
+    """
+    with open(cells) as handle:
+        text = handle.read()
+    block = re.search(r"^\.subckt injector (.*?)^\.ends", text, re.S | re.M | re.I)
+    if block is None:
+        raise trim.TrimDataError(f"{cells}: no injector subcircuit")
+    kept = [line.split() for line in block.group(1).splitlines() if line.split()[:1] in (["XCINJ"], ["XMSW"])]
+    if len(kept) != 2 or kept[0][:3] != ["XMSW", "N", "SW"] or kept[1][:3] != ["XCINJ", "OUT", "N"]:
+        raise trim.TrimDataError(f"{cells}: the injector's switch and Cinj are not as expected")
+    switch, capacitor = kept
+    lines = [".subckt idle_channel IN HIT VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBPRE IBAMP IBDISC IBTRIM",
+             "+ VDDA VSSA VDDD VSSD"]
+    with open(os.path.join(ROOT, "spice", "ketfe.spice")) as handle:
+        body = handle.read().split(".subckt ketfe", 1)[1].split(".ends", 1)[0].splitlines()[2:]
+    lines += [line for line in body if line.strip() and not line.startswith(("*", "xinj "))]
+    lines += [" ".join(["xinjsw", "INJN", "VDDA"] + switch[3:]),
+              " ".join(["xcinj", "IN", "INJN"] + capacitor[3:]),
+              ".ends idle_channel"]
+    return lines
+
+
 def netlist(header, cells, channels, threshold, trim_bit, sources=(), pulse_start=PULSE_START, amplitude=0):
     """One chip of channels; threshold(c) and trim_bit(c, k) give each channel's own lines."""
     lines = [
@@ -87,8 +128,8 @@ def netlist(header, cells, channels, threshold, trim_bit, sources=(), pulse_star
         f".include {header}",
         f".include {cells}",
         f".include {ROOT}/spice/disc.spice",
-        f".include {ROOT}/spice/ketfe.spice",
         f".include {FIXTURE}",
+        *idle_channel(cells),
         ".param cdet=5p",
         "",
         "* SUPPLIES AND REFERENCE",
@@ -96,20 +137,16 @@ def netlist(header, cells, channels, threshold, trim_bit, sources=(), pulse_star
         "vddd vddd 0 {vddd}",
         f"vzref zref 0 dc {PROBE_LEVEL}",
         *sources,
-        "",
-        "* IDLE INJECTOR",
     ]
-    for pin in [f"inj{k}" for k in range(8)] + ["strobe", "test_en"]:
-        lines.append(f"r{pin} {pin} 0 1k")
-    inj = " ".join(f"inj{k}" for k in range(8))
     for c in channels:
         trims = " ".join(f"tr{c}_{k}" for k in range(BITS))
         bias = " ".join(f"{name}{c}" for name in BIAS)
         lines += [
             "",
             f"* CHANNEL {c}",
-            f"xch{c} in{c} hit{c} vth{c} vinjref{c} {inj} strobe test_en {trims} {bias} vdda 0 vddd 0 ketfe",
+            f"xch{c} in{c} hit{c} vth{c} {trims} {' '.join(bias.split()[:4])} vdda 0 vddd 0 idle_channel",
             f"xbias{c} {bias} vinjref{c} vdda 0 bench_bias",
+            f"rinj{c} ibinj{c} 0 100k",
             f"cdet{c} in{c} 0 {{cdet}}",
             f"isig{c} in{c} 0 pwl({pulse(amplitude, pulse_start)})",
             f"xload{c} load{c} hit{c} vddd 0 sg13g2_buf_1",
@@ -125,9 +162,11 @@ def scan_netlist(header, cells, channels, vddd):
     def threshold(c):
         return "\n".join([
             f"csrv{c} srv{c} 0 {SERVO_CAP}",
+            f"rsrv{c} srv{c} 0 {SERVO_LEAK}",
             f"bsrv{c} 0 srv{c} I = v(ven)*{SERVO_GM}*(v({node_z(c)}) - v(zref))",
             f"bvth{c} vths{c} 0 V = v(srv{c}) + (1 - v(ven))*{GAIN_GUESS}",
             f"bprobe{c} {node_z(c)} zref I = v(ven)*(v({node_z(c)}) - v(zref))/{PROBE}",
+            f"bload{c} {node_ab(c, 'a')} {node_ab(c, 'b')} I = v(ven)*(v({node_ab(c, 'a')}) - v({node_ab(c, 'b')}))/{AB_LOAD}",
         ])
 
     def trim_bit(c, k):

@@ -209,7 +209,7 @@ def fire_points(low, high, start_low, start_high, steps):
         raise TrimDataError("a bound is not finite")
     if np.any(start_high <= start_low):
         raise TrimDataError("a start bracket is empty")
-    slack = 1e-6 * np.maximum(np.abs(start_high), 1.0)
+    slack = 2e-5 * np.maximum(np.abs(start_high), 1.0)  # ngspice echoes six digits
     if np.any(low < start_low - slack) or np.any(high > start_high + slack) or np.any(high <= low):
         raise TrimDataError("a final bracket lies outside its start bracket or is empty")
     width = (start_high - start_low) / 2 ** steps

@@ -72,14 +72,17 @@ def table(report, limits, run):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("report")
-    parser.add_argument("--limits", default="signoff/ketfe.limits.toml")
+    parser.add_argument("--limits", nargs="+", default=["signoff/ketfe.limits.toml", "signoff/ketfe.toml"],
+                        help="the locked limits, then the configuration with the project's own rows")
     parser.add_argument("--run", required=True)
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
     with open(args.report) as handle:
         report = json.load(handle)
-    with open(args.limits, "rb") as handle:
-        limits = tomllib.load(handle)
+    limits = {"spec": []}
+    for path in args.limits:
+        with open(path, "rb") as handle:
+            limits["spec"] += tomllib.load(handle).get("spec", [])
     text = open(args.readme).read()
     if BEGIN not in text or END not in text:
         print(f"{args.readme} has no results markers", file=sys.stderr)

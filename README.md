@@ -78,7 +78,7 @@ Rows of the logic and the model are pending until those parts exist, and
 | IN | analog | strip input, DC-coupled, electron signal |
 | HIT | digital out, VDDD | high while the shaped pulse is above threshold |
 | VTH | analog in | threshold from the global DAC, drives gates only |
-| VINJREF | analog in | injector reference, 0.2048 V for 0.04 fC a code |
+| VINJREF | analog in | injector reference, 0.184 V for 0.0359 fC a code |
 | INJ0 to INJ7 | digital in | injector code |
 | STROBE | digital in | high shorts R2; the rising edge injects |
 | TEST_EN | static | low powers the injector down and holds its switch on |
