@@ -104,6 +104,10 @@ Shaper
   the schematic), because rppd and cap_cmim both move high at wcs. The output
   capacitor is now the gate of an NMOS (MCI, 4.4u/4u) instead of a cap_cmim,
   whose corner does not follow cap_cmim. The spread is now 1.41 to 1.
+- On the schematics without the drawn blocks' wire loads, the clean-clone CI
+  run of 2026-12-22 gave peaking from 19.56 ns at ff_cold to 27.73 ns, gain
+  from 69.1 to 99.3 mV/fC and lin_dev from 1.37 to 1.87% over the four
+  corners, and 50.2 degrees in the shaper loop at ff_cold.
 
 The figures below are from ``signoff sim signoff/ketfe.toml BENCH --corner C``
 on 2026-12-22, with the preamplifier, booster and discriminator pair
