@@ -34,10 +34,12 @@ SHARED_NODES = {"vdda", "vddd", "zref", "ven"}
 # about 30 ns.
 PROBE = "20k"
 PROBE_LEVEL = 0.2
-# The decision stage's cross-coupled loads leave about 0.5 mV of hysteresis,
+# The decision stage's cross-coupled loads leave 0.4 to 1 mV of hysteresis,
 # and at ff_cold the servo wandered over it by up to 10 mV. A bench resistor
 # across the stage's nodes A and B during the scan removes it. It carries no
-# current at balance, so the trip point moves only through the probe.
+# current at balance but lowers the stage's gain, so the trip that the probe
+# defines moves by a few millivolts, and the overdrive below grew by about
+# 0.03 fC.
 AB_LOAD = "200k"
 SERVO_CAP = "1p"
 # Without a leak the servo has infinite gain at DC, and the one-channel
@@ -67,7 +69,7 @@ PULSE_START = 10e-9  # fire runs
 GAIN_PULSE = FREEZE + 30e-9  # scan run
 PULSE_EDGE = 0.2e-9
 PULSE_WIDTH = 2e-9
-STOP = 60e-9  # HIT fires by the peak plus the comparator delay, 45 ns after the pulse at ss_hot
+STOP = 60e-9  # HIT fired 27 ns after the pulse at tt; a HIT still switching at the end fails the run
 MAX_STEP = 500e-12  # moves the 1 fC peaks by about 0.1 mV, all channels alike
 CURRENT_PER_FC = 1e-15 / (PULSE_WIDTH - PULSE_EDGE)
 
@@ -368,14 +370,13 @@ def main():
     directory = os.environ["SIGNOFF_DIR"]
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    half = vddd / 2
 
     # PEDESTALS AND GAINS
     scan(header, cells, directory, vddd)
     vectors = trim.read_vectors(os.path.join(directory, "scan.txt"), 2 * CHANNELS, with_scale=True)
-    # The trip is on VTH less the shaper output. Bit edges kick the shaper's
-    # baseline by up to 0.1 mV, which recovers slowly, so each trip point is
-    # taken against the baseline of the operating point.
+    # The trip is on VTH less the shaper output. Bit edges and the servo kick
+    # the shaper's baseline by up to a millivolt, so each trip point is taken
+    # against the baseline of the operating point.
     ends = (np.arange(len(STATES)) + 1) * HOLD - BIT_EDGE
     levels = trim.sample_at(vectors[0], vectors[1::2] - vectors[2::2], ends) + vectors[2::2, :1]
     mid, steps = trim.bit_steps(levels, STATES, MID_CODE, BITS, REPEAT_TOLERANCE)

@@ -178,8 +178,9 @@ finding, how the design answers it and the bench or run that shows it.
      - The pedestals come from one transient in which a servo holds each
        channel's threshold at its trip point while the trim bits step, and
        codes are picked from the sum of each channel's measured bit steps.
-       The fire search is one five-step bisection at the picked codes from a
-       bracket set by the static trip point.
+       The fire search is one four-step bisection at the picked codes from a
+       bracket set by the static trip point, and the bench's channels carry
+       the idle injector as its switch and Cinj only.
      - trim bench time in the README's table of bench times
    * - R16
      - A deck per trim channel draws the same mismatch in every run, because
