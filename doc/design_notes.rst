@@ -390,7 +390,7 @@ Extracted core
   over 3 minutes of processor time a sample on the extracted core. The
   channel rows stay on the schematics until the trim bench is cheap.
 - The rebuilt trim bench takes about 5 processor-minutes a sample on the
-  schematics, and the whole of CI took 121.4 processor-minutes in the
+  schematics, and the whole of CI took 114.6 processor-minutes in the last
   clean-clone run of 2026-12-22. The extracted core slowed the pulse bench
   2.7 times, and the channel benches scaled alike would take CI far past its
   150 processor-minutes, so enc, enc_typ, peaking and walk on the extracted

@@ -117,27 +117,28 @@ their tests in `doc/design_review.rst`.
 
 ## CI time
 
-`.ci/run` on a clean clone with 8 cores took 17.0 minutes of wall time and
-121.4 processor-minutes (7243 s user and 41 s system time from
-`/usr/bin/time -v bash .ci/run`, 2026-12-22). The table gives each bench's
-runs and their summed time in that run, from the file times of the run
-folders (`python3 scripts/bench_times.py build/signoff/ketfe/spec`). Each
-run is one ngspice thread, so its span is close to its processor time.
+`.ci/run` on a clean clone with 8 cores took 15.9 minutes of wall time and
+114.6 processor-minutes (6837 s user and 37 s system time from
+`/usr/bin/time -v bash .ci/run`, 2026-12-22, the run of the results table).
+The table gives each bench's runs and their summed time in that run, from
+the file times of the run folders (`python3 scripts/bench_times.py
+build/signoff/ketfe/spec`). Each run is one ngspice thread, so its span is
+close to its processor time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 12 | 66.9 |
-| inject | 16 | 17.8 |
-| pulse | 8 | 11.1 |
-| burst | 4 | 10.8 |
-| walk | 8 | 3.8 |
-| loop | 12 | 2.7 |
+| trim | 12 | 60.4 |
+| inject | 16 | 20.3 |
+| pulse | 8 | 10.6 |
+| burst | 4 | 9.8 |
+| walk | 8 | 3.5 |
+| loop | 12 | 2.2 |
 | noise | 4 | 1.6 |
 | power | 1 | 0.1 |
 | injector_switch fault (inject) | 4 | 3.4 |
-| preamp, booster and disc_pair configurations | | 1.0 |
+| preamp, booster and disc_pair configurations | | 0.8 |
 
-Against the shares of the 150 processor-minutes, the trim bench takes 66.9
-of its 60 and the other transistor benches 47.9 of their 30, while the drawn
-blocks take about 1 of 15 and the fault 3.4 of 10. The model bench and the
+Against the shares of the 150 processor-minutes, the trim bench takes 60.4
+of its 60 and the other transistor benches 48.1 of their 30, while the drawn
+blocks take under 1 of 15 and the fault 3.4 of 10. The model bench and the
 flow, with 35 minutes left for them, are not built yet.
