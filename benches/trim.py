@@ -143,10 +143,11 @@ def netlist(header, cells, channels, threshold, trim_bit, sources=(), pulse_star
     for c in channels:
         trims = " ".join(f"tr{c}_{k}" for k in range(BITS))
         bias = " ".join(f"{name}{c}" for name in BIAS)
+        taken = " ".join(f"{name}{c}" for name in BIAS[:4])
         lines += [
             "",
             f"* CHANNEL {c}",
-            f"xch{c} in{c} hit{c} vth{c} {trims} {' '.join(bias.split()[:4])} vdda 0 vddd 0 idle_channel",
+            f"xch{c} in{c} hit{c} vth{c} {trims} {taken} vdda 0 vddd 0 idle_channel",
             f"xbias{c} {bias} vinjref{c} vdda 0 bench_bias",
             f"rinj{c} ibinj{c} 0 100k",
             f"cdet{c} in{c} 0 {{cdet}}",
@@ -249,7 +250,7 @@ def nodesets(directory, one_channel_lines, name):
         if not mark.match(first):
             raise trim.TrimDataError(f"{name}: node {node} belongs to no channel")
         # The trim bits and their inverters follow each channel's own code.
-        if first.startswith(("tr", "trs")) or ".xtrim.tb" in node:
+        if first.startswith("tr") or ".xtrim.tb" in node:
             continue
         for c in range(CHANNELS):
             lines.append(f".nodeset v({mark.sub(lambda m: m.group(1) + str(c), first)}{dot}{rest})={value:.9g}")

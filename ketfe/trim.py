@@ -49,8 +49,9 @@ def bit_steps(levels, states, mid_code, bits, tolerance):
 
     states lists the code of each column of levels. Each bit's step is read
     where two neighbouring states differ in that bit alone (the mean where
-    that happens more than once), signed as a toggle away from the mid code. Every mid-code state must repeat the first
-    within tolerance, or the scan has hysteresis or did not settle.
+    that happens more than once), signed as a toggle away from the mid code.
+    Every mid-code state must repeat the first within tolerance, or the scan
+    has hysteresis or did not settle.
     """
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 2 or levels.shape[1] != len(states):
