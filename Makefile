@@ -45,7 +45,9 @@ DRAWN := disc_pair booster preamp
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
-layout: $(LAYOUTS)
+REDUCED := $(DRAWN:%=build/reduced/%.spice)
+
+layout: $(LAYOUTS) $(REDUCED)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl scripts/gds_marks.py
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
@@ -53,6 +55,13 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl scripts/gds_marks.py
 	  ../../../layout/$*.tcl >../$*.log 2>&1 </dev/null
 	@grep -q '^AREA ' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) scripts/gds_marks.py build/layout/$*.raw.gds $@
+
+# The channel simulates the drawn blocks as extracted, with fingers joined and
+# resistor bodies folded into their capacitors.
+build/reduced/%.spice: build/layout/%.gds build/netlist/%.spice scripts/reduce_extracted.py
+	@mkdir -p build/reduced
+	signoff extract signoff/$*.toml $* >build/reduced/$*.extract.log 2>&1 || { cat build/reduced/$*.extract.log; exit 1; }
+	$(PYTHON_EXE) scripts/reduce_extracted.py build/extracted/$*.spice $@
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(foreach d,$(DRAWN),build/layout/$(d).gds doc/layout_$(d).png)

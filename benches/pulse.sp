@@ -39,17 +39,41 @@ isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0
 set num_threads=1
 save v(xdut.sha) v(vth) v(hit)
 
-* The largest step is set by the peaking time: 0.3 ns reads it within 0.02 ns
-* of a 0.05 ns step. Without a largest step ngspice steps at the print step.
-tran 0.3n 6.3u 0 0.3n
+* Each peak is the vertex of a parabola through the largest sample and its
+* two neighbours. A 0.5 ns largest step then reads gain within 0.1% and
+* peaking within 0.05 ns of a 0.3 ns step, with 40% fewer points. At 1 ns
+* the waveform itself peaked 0.2 ns late.
+tran 0.3n 6.3u 0 0.5n
+
+* PEAKS
+* Pulses at 0.3, 0.9, 1.5, 2.0 and 2.5 us carry 1, 0.5, 2, 3 and 4 fC.
+compose starts values 300n 0.9u 1.5u 2.0u 2.5u
+let sha = v(xdut.sha)
+let index = vector(length(time))
+let peaks = starts * 0
+let peak_times = starts * 0
+let k = 0
+while k < length(starts)
+  let inside = (time ge starts[k]) * (time le starts[k] + 100n)
+  let top = vecmax(sha * inside - (1 - inside) * 10)
+  let i1 = vecmax((sha ge top) * inside * index)
+  let x0 = time[i1 - 1] - time[i1]
+  let x2 = time[i1 + 1] - time[i1]
+  let d0 = (sha[i1 - 1] - sha[i1]) / x0
+  let d2 = (sha[i1 + 1] - sha[i1]) / x2
+  let a = (d2 - d0) / (x2 - x0)
+  let b = d0 - a * x0
+  let peaks[k] = sha[i1] - b * b / (4 * a)
+  let peak_times[k] = time[i1] - b / (2 * a)
+  let k = k + 1
+end
 
 * GAIN AND PEAKING
 meas tran pedestal avg v(xdut.sha) from=250n to=300n
-meas tran peak_1fc max v(xdut.sha) from=300n to=400n
+let peak_1fc = peaks[0]
 let gain = (peak_1fc - pedestal) * 1000
-meas tran peak_2fc max v(xdut.sha) from=1.5u to=1.6u
-let slope = deriv(v(xdut.sha))
-meas tran t_peak when slope=0 fall=1 from=1.505u to=1.6u
+let peak_2fc = peaks[2]
+let t_peak = peak_times[2]
 let peaking = (t_peak - 1.5u) * 1e9
 let t_2fc = 0
 meas tran t_2fc when v(hit)=0.57 rise=1 from=1.5u to=1.6u
@@ -61,16 +85,13 @@ echo "hit_2fc = $&hit_2"
 * LINEARITY FROM 0.5 TO 4 FC
 * Each amplitude is taken from the baseline just before its own pulse.
 meas tran base_0p5 avg v(xdut.sha) from=0.85u to=0.9u
-meas tran peak_0p5 max v(xdut.sha) from=0.9u to=1u
 meas tran base_2 avg v(xdut.sha) from=1.45u to=1.5u
 meas tran base_3 avg v(xdut.sha) from=1.95u to=2u
-meas tran peak_3 max v(xdut.sha) from=2u to=2.1u
 meas tran base_4 avg v(xdut.sha) from=2.45u to=2.5u
-meas tran peak_4 max v(xdut.sha) from=2.5u to=2.6u
-let gain_0p5 = (peak_0p5 - base_0p5) * 1000 / 0.5
+let gain_0p5 = (peaks[1] - base_0p5) * 1000 / 0.5
 let gain_2 = (peak_2fc - base_2) * 1000 / 2
-let gain_3 = (peak_3 - base_3) * 1000 / 3
-let gain_4 = (peak_4 - base_4) * 1000 / 4
+let gain_3 = (peaks[3] - base_3) * 1000 / 3
+let gain_4 = (peaks[4] - base_4) * 1000 / 4
 let deviation = vector(4)
 let deviation[0] = abs(gain_0p5 / gain - 1)
 let deviation[1] = abs(gain_2 / gain - 1)

@@ -373,28 +373,44 @@ Extracted core
 --------------
 
 - preamp, booster and disc_pair are drawn and pass DRC, LVS and their own
-  rows in signoff/preamp.toml, signoff/booster.toml and signoff/disc_pair.toml
-  (signoff run of each, 2026-12-22). The channel configuration still
-  simulates their schematics, because the extracted netlists are too slow
-  for the channel benches as they stand.
-- The pulse bench at tt with a 0.3 ns largest step took 98 s on the
-  extracted core against 36 s on the schematics (hand runs of the signoff
-  deck, 2026-12-22). Magic writes 68 preamp transistors for the schematic's
-  13, 48 resistor segments for 9 and 470 capacitors. The extracted core gave
-  24.71 ns peaking and 86.1 mV/fC, the schematic without wire loads 23.85 ns
-  and 83.9 mV/fC.
-- Joining parallel fingers into multi-finger devices did not help. The run
-  took 106 s, and gain and peaking moved to 89.2 mV/fC and 23.92 ns, a shift
-  we have not explained, so the joined netlist was not used.
-- In the trim bench's 16-channel deck the idle operating point alone took
-  over 3 minutes of processor time a sample on the extracted core. The
-  channel rows stay on the schematics until the trim bench is cheap.
-- The rebuilt trim bench takes about 5 processor-minutes a sample on the
-  schematics, and the whole of CI took 114.6 processor-minutes in the last
-  clean-clone run of 2026-12-22. The extracted core slowed the pulse bench
-  2.7 times, and the channel benches scaled alike would take CI far past its
-  150 processor-minutes, so enc, enc_typ, peaking and walk on the extracted
-  core stay pending.
+  rows in signoff/preamp.toml, signoff/booster.toml and signoff/disc_pair.toml.
+  The channel configuration simulates them from the netlist that
+  scripts/reduce_extracted.py writes from Magic's extraction, which the
+  blocks' own configurations match against the schematic and weigh against
+  Magic's capacitance (pex check).
+- First attempt, Magic's netlist as it is. The pulse bench at tt with a 0.3 ns
+  largest step took 98 s against 36 s on the schematics (hand runs of the
+  signoff deck, 2026-12-22). Magic writes 68 preamp transistors for the
+  schematic's 13, 48 resistor segments for 9 and 470 capacitors.
+- Second attempt, parallel fingers joined into one multi-finger device
+  (ng). The run took 106 s, and gain and peaking moved from 86.1 to
+  89.2 mV/fC and from 24.71 to 23.92 ns. The cause was found in the third
+  attempt: the kit's PSP model gives a device of 20 fingers (ng = 20) 61 fF of
+  gate-source overlap capacitance, and 20 single-finger devices 99 fF in all,
+  so joining into ng changes the circuit.
+- Third attempt, the reduced netlist (hand runs of the pulse deck at tt,
+  2026-12-22, with ngspice's rusage). Magic's netlist spent 44 s of its
+  150 s factoring the matrix, against 2.5 s for the schematics. Most of that
+  fill-in came from the resistor bodies, which Magic writes as floating nets
+  tied to ground through 1e15 ohm with capacitors to their neighbours. The
+  script removes them by star-mesh reduction, which is exact for a node with
+  capacitors only, and joins parallel fingers as one kit device with m = the
+  count, which keeps each finger's model. The pulse deck then gave
+  81.6394 mV/fC, 24.542 ns and 1.8209% against 81.6397 mV/fC, 24.542 ns and
+  1.8214% for Magic's netlist. Run side by side, the reduced netlist took
+  100 s of processor time, Magic's 228 s and the schematics 82 s (79.49 mV/fC
+  and 23.68 ns).
+- Two further cuts were tried and left out. Joining the resistor segments
+  into one resistor lowered the gain by 5%, because the kit's resistor model
+  puts its body capacitance at the two ends of each segment, so the joined
+  resistor lost its spread RC. Moving coupling capacitors under 1 fF to
+  ground saved 6% of the time and moved the gain by 0.8%.
+- The pulse bench now takes a 0.5 ns largest step and reads each peak as the
+  vertex of a parabola through the largest sample and its neighbours. At tt
+  on the reduced netlist this gave 81.73 mV/fC and 24.58 ns against 81.64 and
+  24.54 at 0.3 ns, in 50 s a run against 106 s (signoff sim, 2026-12-22).
+  A 1 ns step read 82.06 mV/fC and 24.74 ns in 29 s, and the parabola did
+  not bring the peaking back, so the waveform itself was late.
 
 Crossings
 ---------

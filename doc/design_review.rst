@@ -197,8 +197,8 @@ finding, how the design answers it and the bench or run that shows it.
      - breaks four locked rows once the core is drawn
      - Each loop is broken by net, moving every finger whose gate is on it,
        and the finger count is checked against the schematic.
-     - loop bench at every corner; on extracted netlists once the channel
-       configuration simulates them
+     - loop bench at every corner, on the extracted netlists of the drawn
+       blocks, whose joined fingers carry their count in m
    * - R18
      - A model fitted to the channel's own pulse matches the 2 fC peak by
        construction, and a planted slip moves transistors and model

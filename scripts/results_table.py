@@ -47,7 +47,7 @@ def outcomes(report):
     return found
 
 
-def table(report, limits, run):
+def table(report, limits, run, netlist):
     found = outcomes(report)
     lines = [
         "| Row | Limit | Worst | Corner | Status | Netlist | Run |",
@@ -64,8 +64,8 @@ def table(report, limits, run):
             # With no limit there is no worst value: give the range over every run.
             worst = f"{spread.group('low')} to {spread.group('high')}"
             where = f"{spread.group('count')} runs"
-        netlist = "schematic" if match else ""
-        lines.append(f"| {name} | {limit_text(row)} | {worst} | {where} | {state} | {netlist} | {run} |")
+        lines.append(f"| {name} | {limit_text(row)} | {worst} | {where} | {state} | "
+                     f"{netlist if match else ''} | {run} |")
     return "\n".join(lines)
 
 
@@ -80,16 +80,22 @@ def main(argv):
     with open(args.report) as handle:
         report = json.load(handle)
     limits = {"spec": []}
+    drawn = []
     for path in args.limits:
         with open(path, "rb") as handle:
-            limits["spec"] += tomllib.load(handle).get("spec", [])
+            config = tomllib.load(handle)
+        limits["spec"] += config.get("spec", [])
+        drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("extracted")]
+    # Each bench of a measured row takes the drawn blocks from their extracted
+    # netlists and the other cells from their schematics.
+    netlist = "extracted " + ", ".join(drawn) if drawn else "schematic"
     text = open(args.readme).read()
     if BEGIN not in text or END not in text:
         print(f"{args.readme} has no results markers", file=sys.stderr)
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = f"{BEGIN}\n\n{table(report, limits, args.run)}\n\n{END}"
+    body = f"{BEGIN}\n\n{table(report, limits, args.run, netlist)}\n\n{END}"
     with open(args.readme, "w") as handle:
         handle.write(head + body + tail)
     return 0
