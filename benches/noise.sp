@@ -33,7 +33,10 @@ vvth vth 0 0.95
 .control
 set num_threads=1
 save v(xdut.sha)
-tran 0.05n 300n
+* The 1 fC peak sets the volts per electron. A 0.5 ns largest step reads it
+* within 0.2% of a 0.05 ns step (ENC 588.7 against 589.5 e at tt) in half
+* the time.
+tran 0.05n 300n 0 0.5n
 meas tran base avg v(xdut.sha) from=80n to=100n
 meas tran peak max v(xdut.sha) from=100n to=200n
 let volt_per_e = (peak - base)/6241.5
