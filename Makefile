@@ -57,11 +57,13 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl scripts/gds_marks.py
 	$(PYTHON_EXE) scripts/gds_marks.py build/layout/$*.raw.gds $@
 
 # The channel simulates the drawn blocks as extracted, with fingers joined and
-# resistor bodies folded into their capacitors.
+# resistor bodies folded into their capacitors. An empty "reduced" makes the
+# block's configuration give Magic's own netlist, not this one.
 build/reduced/%.spice: build/layout/%.gds build/netlist/%.spice scripts/reduce_extracted.py
-	@mkdir -p build/reduced
-	signoff extract signoff/$*.toml $* >build/reduced/$*.extract.log 2>&1 || { cat build/reduced/$*.extract.log; exit 1; }
-	$(PYTHON_EXE) scripts/reduce_extracted.py build/extracted/$*.spice $@
+	@mkdir -p build/reduced build/magic
+	signoff extract -D reduced= --out build/magic/$* --to build/magic signoff/$*.toml $* \
+	  >build/magic/$*.log 2>&1 || { cat build/magic/$*.log; exit 1; }
+	$(PYTHON_EXE) scripts/reduce_extracted.py build/magic/$*.spice $@
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(foreach d,$(DRAWN),build/layout/$(d).gds doc/layout_$(d).png)

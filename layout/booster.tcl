@@ -72,15 +72,18 @@ drop NBIAS [gx $mn2 0] 10.9
 drop VCP [sdx $mn2 1] 9.8
 drop VSSA [sdx $mn2 2] 9.2
 
-set mnv [mos mnv sg13_lv_nmos 46.34 9.85 0.3 1 1]
-gatewire $mnv {0} 10.9
-sdwire $mnv {1} 8.8
-sdwire $mnv {0} 8.2
-drop VCB [gx $mnv 0] 10.9
-drop VCB [sdx $mnv 1] 8.8
-drop VSSA [sdx $mnv 0] 8.2
-foreach k {0 1} {
-    rect m1 [expr {[sdx $mnv $k] - 0.15}] [expr {[sdbot $mnv] - 0.35}] [expr {[sdx $mnv $k] + 0.15}] [expr {[sdbot $mnv] + 0.1}]
+gate_diode mnv 46.34 VCB
+
+# A 10/1 PMOS from VDDA, gate on PB, its drain strapped above the source
+proc bias_pmos {inst cx drain} {
+    global yp
+    set dev [mos $inst sg13_lv_pmos $cx [expr {$yp + 5}] 10 1 1 bottom]
+    gatewire $dev {0} [expr {$yp - 0.9}]
+    sdwire $dev {0} [expr {$yp + 9}]
+    sdwire $dev {1} [expr {$yp + 7}]
+    drop PB [gx $dev 0] [expr {$yp - 0.9}]
+    drop VDDA [sdx $dev 0] [expr {$yp + 9}]
+    drop $drain [sdx $dev 1] [expr {$yp + 7}]
 }
 
 # PMOS ROW
@@ -104,21 +107,9 @@ foreach k {0 2 4 6 8} {lappend sp [sdx $mpc $k]}
 foreach x $sp {via2 $x [expr {$yp + 1.5}]}
 hwire m3 [expr {$yp + 1.5}] [lindex $sp 0] [lindex $sp end]
 
-set mpd [mos mpd sg13_lv_pmos 21.34 [expr {$yp + 5}] 10 1 1 bottom]
-gatewire $mpd {0} [expr {$yp - 0.9}]
-sdwire $mpd {0} [expr {$yp + 9}]
-sdwire $mpd {1} [expr {$yp + 7}]
-drop PB [gx $mpd 0] [expr {$yp - 0.9}]
-drop VDDA [sdx $mpd 0] [expr {$yp + 9}]
-drop PB [sdx $mpd 1] [expr {$yp + 7}]
+bias_pmos mpd 21.34 PB
 
-set mpb [mos mpb sg13_lv_pmos 24.54 [expr {$yp + 5}] 10 1 1 bottom]
-gatewire $mpb {0} [expr {$yp - 0.9}]
-sdwire $mpb {0} [expr {$yp + 9}]
-sdwire $mpb {1} [expr {$yp + 7}]
-drop PB [gx $mpb 0] [expr {$yp - 0.9}]
-drop VDDA [sdx $mpb 0] [expr {$yp + 9}]
-drop VCB [sdx $mpb 1] [expr {$yp + 7}]
+bias_pmos mpb 24.54 VCB
 
 set mpv [mos mpv sg13_lv_pmos 29.34 [expr {$yp + 0.9}] 1.8 4 1 bottom]
 gatewire $mpv {0} [expr {$yp - 0.9}]

@@ -202,6 +202,22 @@ proc tracks {} {
 
 set marks {}
 
+# A 0.3 um NMOS diode to VSSA in the NMOS row, for a cascode gate. Its
+# diffusion is narrower than a contact, so M1 reaches past it to the strap.
+proc gate_diode {inst cx net} {
+    set dev [mos $inst sg13_lv_nmos $cx 9.85 0.3 1 1]
+    gatewire $dev {0} 10.9
+    sdwire $dev {1} 8.8
+    sdwire $dev {0} 8.2
+    foreach k {0 1} {
+        rect m1 [expr {[sdx $dev $k] - 0.15}] [expr {[sdbot $dev] - 0.35}] [expr {[sdx $dev $k] + 0.15}] [expr {[sdbot $dev] + 0.1}]
+    }
+    drop $net [gx $dev 0] 10.9
+    drop $net [sdx $dev 1] 8.8
+    drop VSSA [sdx $dev 0] 8.2
+    return $dev
+}
+
 proc resbank {inst type x0 ytop w l nseg {ends top}} {
     box values 0um 0um 0um 0um
     magic::gencell sg13g2::$type $inst w $w l $l nx $nseg m 1 bar 0 guard 0 vias 0 doports 0

@@ -102,16 +102,7 @@ drop PE [sdx $mb4 1] 9.0
 drop OUT [sdx $m6b 1] 9.0
 
 # CASCODE GATE DIODE
-set mb7 [mos mb7 sg13_lv_nmos 42.5 9.85 0.3 1 1]
-gatewire $mb7 {0} 10.9
-sdwire $mb7 {1} 8.8
-sdwire $mb7 {0} 8.2
-foreach k {0 1} {
-    rect m1 [expr {[sdx $mb7 $k] - 0.15}] [expr {[sdbot $mb7] - 0.35}] [expr {[sdx $mb7 $k] + 0.15}] [expr {[sdbot $mb7] + 0.1}]
-}
-drop VC [gx $mb7 0] 10.9
-drop VC [sdx $mb7 1] 8.8
-drop VSSA [sdx $mb7 0] 8.2
+gate_diode mb7 42.5 VC
 
 # FOLLOWER
 # Isolated p-well over the buried n-layer, its tap ring tied to OUT and its
