@@ -47,51 +47,62 @@ xbuf5 inj5 code5 vddd 0 sg13g2_buf_1
 xbuf6 inj6 code6 vddd 0 sg13g2_buf_1
 xbuf7 inj7 code7 vddd 0 sg13g2_buf_1
 
-* CODE SWEEP
-* With STROBE low the codes count from 0 to 255, one every 40 ns from
-* 100 ns, so N takes the level of every code. Each bit is a burst of pulses
-* that ends with the sweep at 10.34 us. A 20 ns slot left the levels up to
-* 0.1 LSB short of settled after the large carries.
-vtest test_en_src 0 {vddd}
-vs0 code0 hold0 pulse(0 {vddd} 140n 1n 1n 39n 80n 128)
-vs1 code1 hold1 pulse(0 {vddd} 180n 1n 1n 79n 160n 64)
-vs2 code2 hold2 pulse(0 {vddd} 260n 1n 1n 159n 320n 32)
-vs3 code3 hold3 pulse(0 {vddd} 420n 1n 1n 319n 640n 16)
-vs4 code4 hold4 pulse(0 {vddd} 740n 1n 1n 639n 1280n 8)
-vs5 code5 hold5 pulse(0 {vddd} 1380n 1n 1n 1279n 2560n 4)
-vs6 code6 hold6 pulse(0 {vddd} 2660n 1n 1n 2559n 5120n 2)
-vs7 code7 hold7 pulse(0 {vddd} 5220n 1n 1n 5119n 10240n 1)
-
 * INJECTIONS
 * Codes 28, 111 and 255 (1, 4 fC and full scale at 0.184 V) are set while
-* STROBE is high, at 10.42, 11.92 and 13.42 us, and injected by the STROBE
-* rises at 11.62, 13.12 and 14.62 us after 1.1 us low.
-vh0 hold0 0 pwl(0 0 11.92u 0 11.921u {vddd})
-vh1 hold1 0 pwl(0 0 11.92u 0 11.921u {vddd})
-vh2 hold2 0 pwl(0 0 10.42u 0 10.421u {vddd})
-vh3 hold3 0 pwl(0 0 10.42u 0 10.421u {vddd})
-vh4 hold4 0 pwl(0 0 10.42u 0 10.421u {vddd} 11.92u {vddd} 11.921u 0 13.42u 0 13.421u {vddd})
-vh5 hold5 0 pwl(0 0 11.92u 0 11.921u {vddd})
-vh6 hold6 0 pwl(0 0 11.92u 0 11.921u {vddd})
-vh7 hold7 0 pwl(0 0 13.42u 0 13.421u {vddd})
-vstrobe strobe_src 0 pwl(0 0 10.37u 0 10.371u {vddd} 10.52u {vddd} 10.521u 0
-+ 11.62u 0 11.621u {vddd} 12.02u {vddd} 12.021u 0 13.12u 0 13.121u {vddd} 13.52u {vddd} 13.521u 0
-+ 14.62u 0 14.621u {vddd})
+* STROBE is high, at 0.10, 1.60 and 3.10 us, and injected by the STROBE
+* rises at 1.30, 2.80 and 4.30 us after 1.1 us low.
+vtest test_en_src 0 {vddd}
+vh0 hold0 0 pwl(0 0 1.6u 0 1.601u {vddd} 4.6u {vddd} 4.601u 0)
+vh1 hold1 0 pwl(0 0 1.6u 0 1.601u {vddd} 4.6u {vddd} 4.601u 0)
+vh2 hold2 0 pwl(0 0 0.1u 0 0.101u {vddd} 4.6u {vddd} 4.601u 0)
+vh3 hold3 0 pwl(0 0 0.1u 0 0.101u {vddd} 4.6u {vddd} 4.601u 0)
+vh4 hold4 0 pwl(0 0 0.1u 0 0.101u {vddd} 1.6u {vddd} 1.601u 0 3.1u 0 3.101u {vddd} 4.6u {vddd} 4.601u 0)
+vh5 hold5 0 pwl(0 0 1.6u 0 1.601u {vddd} 4.6u {vddd} 4.601u 0)
+vh6 hold6 0 pwl(0 0 1.6u 0 1.601u {vddd} 4.6u {vddd} 4.601u 0)
+vh7 hold7 0 pwl(0 0 3.1u 0 3.101u {vddd} 4.6u {vddd} 4.601u 0)
+vstrobe strobe_src 0 pwl(0 0 0.05u 0 0.051u {vddd} 0.2u {vddd} 0.201u 0
++ 1.3u 0 1.301u {vddd} 1.7u {vddd} 1.701u 0 2.8u 0 2.801u {vddd} 3.2u {vddd} 3.201u 0
++ 4.3u 0 4.301u {vddd} 4.65u {vddd} 4.651u 0)
+
+* CODE SWEEP
+* From 4.7 us, with STROBE low, the codes count from 0 to 255, one every
+* 40 ns, so N takes the level of every code. Slots of 20 ns left the levels
+* up to 0.1 LSB short of settled after the large carries.
+.param sweep=4.7u
+vs0 code0 hold0 pulse(0 {vddd} {sweep + 40n} 1n 1n 39n 80n 128)
+vs1 code1 hold1 pulse(0 {vddd} {sweep + 80n} 1n 1n 79n 160n 64)
+vs2 code2 hold2 pulse(0 {vddd} {sweep + 160n} 1n 1n 159n 320n 32)
+vs3 code3 hold3 pulse(0 {vddd} {sweep + 320n} 1n 1n 319n 640n 16)
+vs4 code4 hold4 pulse(0 {vddd} {sweep + 640n} 1n 1n 639n 1280n 8)
+vs5 code5 hold5 pulse(0 {vddd} {sweep + 1280n} 1n 1n 1279n 2560n 4)
+vs6 code6 hold6 pulse(0 {vddd} {sweep + 2560n} 1n 1n 2559n 5120n 2)
+vs7 code7 hold7 pulse(0 {vddd} {sweep + 5120n} 1n 1n 5119n 10240n 1)
+
+* MISMATCH PROBE
+* Two equal devices that draw different currents mark a mismatch sample. The
+* step row is judged on those samples alone, so only they run the sweep. The
+* probe comes last, so the mismatch drawn for every device above is the same.
+vprobe_gate probe_gate 0 0.6
+vprobe_a probe_a 0 0.6
+vprobe_b probe_b 0 0.6
+xprobe_a probe_a probe_gate 0 0 sg13_lv_nmos w=1u l=1u
+xprobe_b probe_b probe_gate 0 0 sg13_lv_nmos w=1u l=1u
 
 .control
 set num_threads=1
-save meter v(xinj.n) v(vinjref_src)
-tran 0.2n 14.92u 0 5n
+op
+let probe_spread = abs(i(vprobe_a) / i(vprobe_b) - 1)
+let sample = probe_spread gt 1e-6
+set sample = "$&sample"
+echo "mismatch probe spread $&probe_spread"
 
-* LEVEL OF N AT EVERY CODE
-* Read 2 ns before each slot ends.
-let level = vector(256)
-let code = 0
-while code < 256
-  let sample = mean(time le (138n + code * 40n)) * length(time) - 1
-  let level[code] = v(xinj.n)[sample]
-  let code = code + 1
+save meter v(xinj.n) v(vinjref_src)
+if $sample
+  tran 0.2n 14.96u 0 5n
+else
+  tran 0.2n 4.6u 0 5n
 end
+let stop = time[length(time) - 1]
 
 * CHARGE ON EACH STROBE RISE
 * The window opens 20 ns before the edge and closes 250 ns after it, once the input has settled.
@@ -100,30 +111,13 @@ let charge = codes * 0
 let total = v(meter) * 100f
 let k = 0
 while k < length(codes)
-  let rise = 11.62u + k * 1.5u
+  let rise = 1.3u + k * 1.5u
   let first = mean(time le (rise - 20n)) * length(time) - 1
   let last = mean(time le (rise + 250n)) * length(time) - 1
   let charge[k] = (total[last] - total[first]) * 1e15
   let k = k + 1
 end
-let stop = time[length(time) - 1]
-
-* STEPS
-* A code's charge is Cinj times the drop of N when the switch closes. The
-* full-scale injection calibrates that drop per volt of the open level, so
-* every carry of the sweep becomes a step in charge.
-let per_volt = charge[2] / (level[255] - level[0])
-let step = 0
-let worst = 0
-let code = 1
-while code < 256
-  let size = abs(level[code] - level[code - 1]) * per_volt
-  if size > step
-    let step = size
-    let worst = code
-  end
-  let code = code + 1
-end
+echo "charge at codes 28 111 255 (fC): $&charge"
 
 * FIGURES
 * Nominal charge a code is Cinj (50 fF) times VINJREF over 256.
@@ -132,15 +126,47 @@ let nominal = codes * lsb
 let err_1fc = 100 * abs(charge[0] - nominal[0]) / nominal[0]
 let err_4fc = 100 * abs(charge[1] - nominal[1]) / nominal[1]
 let full_scale = charge[2]
-echo "charge at codes 28 111 255 (fC): $&charge"
-echo "largest step into code $&worst"
-if stop > 14.9u
+if stop > 4.58u
   echo "err_1fc_pct = $&err_1fc"
   echo "err_4fc_pct = $&err_4fc"
-  echo "step_fc = $&step"
   echo "full_scale_fc = $&full_scale"
 else
   echo "transient stopped early at $&stop s, no figures"
+end
+
+* LEVEL OF N AT EVERY CODE
+* Read 2 ns before each slot ends, the first slot starting at 4.7 us.
+if $sample
+  let level = vector(256)
+  let code = 0
+  while code < 256
+    let at = mean(time le (4.738u + code * 40n)) * length(time) - 1
+    let level[code] = v(xinj.n)[at]
+    let code = code + 1
+  end
+
+* STEPS
+* A code's charge is Cinj times the drop of N when the switch closes. The
+* full-scale injection calibrates that drop per volt of the open level, so
+* every carry of the sweep becomes a step in charge.
+  let per_volt = charge[2] / (level[255] - level[0])
+  let step = 0
+  let worst = 0
+  let code = 1
+  while code < 256
+    let size = abs(level[code] - level[code - 1]) * per_volt
+    if size > step
+      let step = size
+      let worst = code
+    end
+    let code = code + 1
+  end
+  echo "largest step into code $&worst"
+  if stop > 14.94u
+    echo "step_fc = $&step"
+  else
+    echo "transient stopped early at $&stop s, no step"
+  end
 end
 .endc
 
