@@ -367,6 +367,32 @@ Benches and sequencer
   burst bench steps at up to 1 ns, which held the calibration peak at
   78.5 mV against 78.0 mV at 0.5 ns at ff_cold, with no error, in 185 s
   instead of 239 s (signoff sim at tt and ff_cold, 2026-12-22).
+- The inject bench is the largest transistor bench after trim (16 runs,
+  about 20 processor-minutes in CI), and most of its 14.92 us transient is
+  the code sweep. We tried again to take the 256 levels of N from a DC sweep
+  (a swept source decoded into the eight bits by behavioural sources, STROBE
+  low, TEST_EN high) and to keep only the three injections in a 4.6 us
+  transient. The short transient is not the problem. Alone it took 10 s of
+  processor time at tt and gave the same charges at codes 28, 111 and 255
+  (1.00294, 3.9757 and 9.13295 fC) as the whole run, which took 58 to 68 s
+  for each of the four tt runs in ``signoff sim signoff/ketfe.toml inject
+  --corner tt`` (2026-12-22).
+- The DC sweep is the problem. With a step of one code it took 150 s, and
+  at 20 codes from 147 upwards Newton, gmin stepping and source stepping all
+  failed and the transient fallback left N near 0 V. Every code still had a
+  point, so the bench printed a step of 8.95 fC. With itl2 at 500 the sweep
+  took 377 s and still failed at 10 codes. Steps of 1/8 code, with the bits
+  ramped linearly between codes, converged at every code and gave a largest
+  step of 0.03582 fC against 0.03587 fC from the 40 ns slots, but the sweep
+  alone took 106 s. Each sweep point needs about 12 iterations even where no
+  bit changes, and a bit change far more.
+- Two other sweeps were no cheaper. Slots of 500 ns with the same ramps from
+  behavioural sources took 114 s (13268 time points at 8.4 iterations each),
+  because the ramps set no breakpoints. Today's 40 ns slots in a second
+  transient with a 20 ns largest step made a 72 s run, since the points sit
+  at the bit edges (10245 points against 11763 at 5 ns). The bench therefore
+  keeps its single transient. All of these were hand runs of the signoff
+  deck of the nominal tt run with ngspice-45 on 2026-12-22.
 
 
 Extracted core
