@@ -390,9 +390,18 @@ Benches and sequencer
   behavioural sources took 114 s (13268 time points at 8.4 iterations each),
   because the ramps set no breakpoints. Today's 40 ns slots in a second
   transient with a 20 ns largest step made a 72 s run, since the points sit
-  at the bit edges (10245 points against 11763 at 5 ns). The bench therefore
-  keeps its single transient. All of these were hand runs of the signoff
-  deck of the nominal tt run with ngspice-45 on 2026-12-22.
+  at the bit edges (10245 points against 11763 at 5 ns). All of these were
+  hand runs of the signoff deck of the nominal tt run with ngspice-45 on
+  2026-12-22.
+- The bench keeps the 40 ns transient sweep, but only the mismatch samples
+  run it, because the step row is judged on them alone and the charge rows
+  on the nominal runs. The three injections now come first, and the sweep
+  follows from 4.7 us. Two equal probe devices at the end of the deck mark a
+  mismatch sample by drawing different currents, and the nominal run stops
+  after the injections. At tt on the extracted core the nominal run took 11 s
+  instead of about 65 s, the samples 80 to 89 s, and every figure agreed with
+  the former deck within 0.001 fC (signoff sim at tt with both decks,
+  2026-12-22).
 
 
 Extracted core
