@@ -227,17 +227,18 @@ def run(directory, deck_lines, name):
         sys.exit(f"the operating point of run {name} did not converge, see {log}")
 
 
-def nodesets(directory, one_channel_lines, name):
+def nodesets(directory, one_channel_lines, name, vddd, codes, one_channel_code=MID_CODE):
     """Node voltages of one channel's operating point, as nodesets for every channel.
 
     The one-channel deck solves in about a second; the 16-channel deck then
     needs a few iterations instead of gmin stepping. Its channels differ by
-    their mismatch and trim code, so the nodesets are close for each, and the
-    nodes that swing with a trim bit are left out.
+    their mismatch, so the nodesets are close for each. The nodes that swing
+    with a trim bit are set from each channel's own code, codes[c].
     """
     run(directory, one_channel_lines + control(["op", "set filetype=ascii", f"write {name}.raw all"]), name)
     values = trim.read_operating_point(os.path.join(directory, f"{name}.raw"))
     mark = re.compile(rf"^([a-z_]+?){PLACEHOLDER}(?=$|_)")
+    bit_node = re.compile(rf"^trs?{PLACEHOLDER}_(\d)$|\.xtrim\.tb(\d)$")
     lines = []
     for name_, value in values.items():
         if not name_.startswith("v(") or "#" in name_:
@@ -249,11 +250,20 @@ def nodesets(directory, one_channel_lines, name):
             continue
         if not mark.match(first):
             raise trim.TrimDataError(f"{name}: node {node} belongs to no channel")
-        # The trim bits and their inverters follow each channel's own code.
-        if first.startswith("tr") or ".xtrim.tb" in node:
-            continue
+        # A trim bit node sits at a rail, or at the other rail where the
+        # channel's bit differs from the one-channel deck's. Left out, these
+        # nodes kept the fire deck's operating point at 15 iterations and
+        # 14 s, because every iteration that still clamps the nodesets is
+        # slow. With them it takes 8 iterations and 3 s.
+        bit = bit_node.search(node)
+        if (first.startswith("tr") or ".xtrim.tb" in node) and bit is None:
+            raise trim.TrimDataError(f"{name}: trim node {node} belongs to no bit")
         for c in range(CHANNELS):
-            lines.append(f".nodeset v({mark.sub(lambda m: m.group(1) + str(c), first)}{dot}{rest})={value:.9g}")
+            level = value
+            if bit is not None:
+                level = trim.bit_node_level(value, int(bit.group(1) or bit.group(2)), codes[c],
+                                            one_channel_code, vddd)
+            lines.append(f".nodeset v({mark.sub(lambda m: m.group(1) + str(c), first)}{dot}{rest})={level:.9g}")
     if len(lines) < CHANNELS * 100:
         raise trim.TrimDataError(f"{name}: only {len(lines)} nodes in the operating point")
     path = os.path.join(directory, f"{name}.nodeset")
@@ -327,7 +337,8 @@ def read_record(directory, name):
 
 def scan(header, cells, directory, vddd):
     """Trip points through the scan, then the gains at 1 fC, in one transient."""
-    guess = nodesets(directory, scan_netlist(header, cells, [PLACEHOLDER], vddd), "scan_one")
+    guess = nodesets(directory, scan_netlist(header, cells, [PLACEHOLDER], vddd), "scan_one", vddd,
+                     [STATES[0]] * CHANNELS, STATES[0])
     stop = GAIN_PULSE + STOP - PULSE_START
     probes = " ".join(f"v(vth{c}) v(xch{c}.sha)" for c in range(CHANNELS))
     lines = [f"save {probes} " + " ".join(f"v(hit{c})" for c in range(CHANNELS)),
@@ -344,7 +355,7 @@ def fire(header, cells, directory, vddd, threshold, codes, low, high):
     """Bisection at the picked codes, from each channel's start bracket."""
     half = vddd / 2
     guess = nodesets(directory, fire_netlist(header, cells, [PLACEHOLDER], threshold, [MID_CODE], vddd),
-                     "fire_one")
+                     "fire_one", vddd, codes)
     lines = ["save " + " ".join(f"v(hit{c}) v(xch{c}.sha)" for c in range(CHANNELS))]
     for c in range(CHANNELS):
         lines += [f"set low{c} = {low[c]:.7g}", f"set high{c} = {high[c]:.7g}"]

@@ -128,6 +128,21 @@ def read_operating_point(path):
     return dict(zip(names, values[1:]))
 
 
+def bit_node_level(level, bit, code, reference_code, rail):
+    """Level at code of a node that follows one trim bit, from its level at reference_code.
+
+    The node sits at a rail, so where the bit differs it sits at the other one,
+    rail less its level.
+    """
+    if bit < 0 or int(code) < 0 or int(reference_code) < 0:
+        raise TrimDataError("a bit or a code is out of range")
+    if not (math.isfinite(level) and math.isfinite(rail)):
+        raise TrimDataError("a level is not finite")
+    if (int(code) >> bit) & 1 == (int(reference_code) >> bit) & 1:
+        return level
+    return rail - level
+
+
 # CODE PICKING
 
 def check_table(pedestals):

@@ -252,6 +252,19 @@ def test_garbled_operating_point_raises(tmp_path, damage):
         trim.read_operating_point(path)
 
 
+def test_bit_node_level_follows_the_code():
+    assert trim.bit_node_level(1.2, 0, 16, 16, 1.2) == 1.2
+    assert trim.bit_node_level(1.2, 0, 17, 16, 1.2) == 0.0
+    assert trim.bit_node_level(1e-7, 4, 15, 16, 1.2) == pytest.approx(1.2 - 1e-7)
+    assert trim.bit_node_level(0.0, 3, 24, 16, 1.2) == 1.2
+
+
+@pytest.mark.parametrize("arguments", [(1.2, -1, 16, 16, 1.2), (1.2, 0, -1, 16, 1.2), (float("nan"), 0, 16, 16, 1.2)])
+def test_bit_node_level_rejects_bad_input(arguments):
+    with pytest.raises(TrimDataError):
+        trim.bit_node_level(*arguments)
+
+
 # FIRE SEARCH
 
 def test_read_bounds_known_answer(tmp_path):
