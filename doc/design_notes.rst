@@ -357,6 +357,62 @@ Benches and sequencer
   ss_cold sample leaves one channel untrimmable, at an end code and more
   than half a step from the target.
 
+- The extracted core is 1.3 to 1.4 times slower per iteration, so the trim
+  bench must cost about a third less to keep its share of CI. Hand reruns
+  of tt sample 1's fire deck with ngspice's ``rusage`` showed each of its
+  four operating points at 15 iterations and 14 s, almost all of it matrix
+  load, where a transient iteration takes about 20 ms. The nodesets left
+  out every channel's trim bit nodes. These nodes and the trim inverters'
+  outputs now get nodesets from each channel's own code (a rail, or the
+  other rail where the bit differs from the one-channel deck's), and the
+  operating point takes 8 iterations and 3 s. The scan deck gets them too.
+  These tries did not pay:
+
+  - Nodesets from one 16-channel operating point for the later steps would
+    need a deck a step, and loading the 16-channel deck alone takes about
+    7 s. With exact nodesets for every node the operating point still took
+    4 iterations and 2.2 s.
+  - The KLU solver cannot take nodesets in this ngspice (it refuses to
+    create their matrix entries), and the bench needs them.
+  - Without nodesets the scan deck's operating point took dynamic gmin
+    stepping, 1683 iterations and 37 s. In the fire deck, nodesets on only
+    the channels' top nodes, or on those and one level of subcircuit nodes,
+    also fell back to gmin stepping, and those runs were stopped.
+  - The fire transients are now most of the time. Step 0 of tt sample 1 had
+    393 accepted and 130 rejected timepoints and 2121 iterations (42 s), and
+    263 of the accepted points lie between 34 and 43 ns, where HIT of 13
+    channels rose and fell. Every HIT had settled by 42.2 ns. Ending that
+    step at 48 ns instead of 60 ns saved 74 iterations (3.5%) with the same
+    records, and ``itl4=30`` or ``maxord`` of 3 or 4 left the timepoints
+    unchanged. STOP stays at 60 ns, because we have HIT timings at tt only.
+
+  ``signoff sim signoff/ketfe.toml trim --corner tt`` on 2026-12-22 gave the
+  same codes, search bounds and figures in every sample before and after the
+  change. Baselines and peaks of every step agree to the six digits echoed,
+  and every fire decision is the same. The one value that moved is the
+  highest HIT level of a channel that did not fire (sample 1, step 0,
+  channel 12), 0.415 V before and 0.437 V after. No channel is untrimmable.
+
+  ======  ========  =========  ==========  ==========  ========  ========
+  Sample  thr_disp  thr_pre    Range       Overdrive   Before    After
+          (fC)      (fC)       (mV)        (fC)        (s)       (s)
+  ======  ========  =========  ==========  ==========  ========  ========
+  1       0.02874   0.1258     72.47       0.1088      238       190
+  2       0.02596   0.09176    72.12       0.1238      241       185
+  3       0.03319   0.09265    71.88       0.1134      208       179
+  Total                                                689       558
+  ======  ========  =========  ==========  ==========  ========  ========
+
+  The samples ran side by side on one core each, so a sample's time is its
+  wall time from its first deck to its result, and the totals are the
+  processor time from ``/usr/bin/time``. Both runs were made on a machine
+  shared with other runs. An earlier pair under more load took 743 s before
+  and 653 s after, and a later run after the change took 577 s beside three
+  runs of another bench. The bench is 12 to 19% cheaper, not the third that
+  the extracted core needs. At ss_hot the changed bench took 581 s and gave
+  0.0350 to 0.0375 fC after trim, 0.111 to 0.152 fC before and mean
+  overdrives of 0.14 to 0.16 fC, as in the table of the four corners.
+
 - Other benches were trimmed to what their rows judge. The loop bench
   measures the preamplifier's loop only in the runs at each detector
   capacitance and the other three loops only in the run without one, which
