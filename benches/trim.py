@@ -251,10 +251,9 @@ def nodesets(directory, one_channel_lines, name, vddd, codes, one_channel_code=M
         if not mark.match(first):
             raise trim.TrimDataError(f"{name}: node {node} belongs to no channel")
         # A trim bit node sits at a rail, or at the other rail where the
-        # channel's bit differs from the one-channel deck's. Left out, these
-        # nodes kept the fire deck's operating point at 15 iterations and
-        # 14 s, because every iteration that still clamps the nodesets is
-        # slow. With them it takes 8 iterations and 3 s.
+        # channel's bit differs from the one-channel deck's. Without these
+        # nodesets the fire deck's operating point took 15 iterations and
+        # 14 s instead of 8 and 3 s.
         bit = bit_node.search(node)
         if (first.startswith("tr") or ".xtrim.tb" in node) and bit is None:
             raise trim.TrimDataError(f"{name}: trim node {node} belongs to no bit")
