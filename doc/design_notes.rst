@@ -409,7 +409,7 @@ Benches and sequencer
   shared with other runs. An earlier pair under more load took 743 s before
   and 653 s after, and a later run after the change took 577 s beside three
   runs of another bench. The bench is 12 to 19% cheaper, not the third that
-  the extracted core needs. At ss_hot the changed bench took 581 s and gave
+  the extracted core needs. At ss_hot the changed bench took 567 s and gave
   0.0350 to 0.0375 fC after trim, 0.111 to 0.152 fC before and mean
   overdrives of 0.14 to 0.16 fC, as in the table of the four corners.
 
