@@ -58,12 +58,15 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl scripts/gds_marks.py
 
 # The channel simulates the drawn blocks as extracted, with fingers joined and
 # resistor bodies folded into their capacitors. An empty "reduced" makes the
-# block's configuration give Magic's own netlist, not this one.
+# block's configuration give Magic's own netlist, not this one. The bias
+# chains that end on a filter capacitor or a bias source become one resistor.
+JOIN_preamp := pef pbf vcf sb3 sb5 sb6
+JOIN_booster := NBIAS pbf
 build/reduced/%.spice: build/layout/%.gds build/netlist/%.spice scripts/reduce_extracted.py
 	@mkdir -p build/reduced build/magic
 	signoff extract -D reduced= --out build/magic/$* --to build/magic signoff/$*.toml $* \
 	  >build/magic/$*.log 2>&1 || { cat build/magic/$*.log; exit 1; }
-	$(PYTHON_EXE) scripts/reduce_extracted.py build/magic/$*.spice $@
+	$(PYTHON_EXE) scripts/reduce_extracted.py build/magic/$*.spice $@ --join $(JOIN_$*)
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(foreach d,$(DRAWN),build/layout/$(d).gds doc/layout_$(d).png)

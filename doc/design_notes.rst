@@ -147,6 +147,13 @@ Discriminator
   capacitance that the stage slowed down, and was removed.
 - The trim LSB is lowest at ss_cold (1.85 mV), not at ff_cold (1.99 mV) as
   the plan assumed, so ss_cold sets the trim range.
+- In the first CI run on the extracted core (clean clone, 2026-12-22), the
+  trim bench's scan failed at ff_cold in sample 3 with "timestep too small"
+  at the Schmitt trigger's output Y of channel 11, while the 1 fC gain pulse
+  crossed the threshold by a few millivolts. Y was the only inner node of the
+  stage with no wire estimate, so its edge had gate capacitance alone. It now
+  carries 1 fF like Z beside it, and the same scan deck then ran through
+  (hand run of the failed deck).
 - The trim bench first spent most of its time in operating points: nested
   sweeps and abrupt bit steps each cost a full operating point of the 16
   channels (10 to 30 s), and every HIT transition about 2 s. The bench now
@@ -491,11 +498,17 @@ Extracted core
   1.8214% for Magic's netlist. Run side by side, the reduced netlist took
   100 s of processor time, Magic's 228 s and the schematics 82 s (79.49 mV/fC
   and 23.68 ns).
-- Two further cuts were tried and left out. Joining the resistor segments
-  into one resistor lowered the gain by 5%, because the kit's resistor model
-  puts its body capacitance at the two ends of each segment, so the joined
-  resistor lost its spread RC. Moving coupling capacitors under 1 fF to
-  ground saved 6% of the time and moved the gain by 0.8%.
+- Joining every chain of resistor segments into one resistor lowered the
+  gain by 5%, because the kit's resistor model puts its body capacitance at
+  the two ends of each segment, so the joined resistor lost its spread RC.
+  Only the bias chains that end on a filter capacitor or a bias source are
+  joined (PEF, PBF, VCF, SB3, SB5 and SB6 in the preamplifier, NBIAS and PBF
+  in the booster), with the contact length of each lost joint added, which
+  leaves 28 of the 76 segments. This gave 81.68 mV/fC and 24.535 ns against
+  81.64 mV/fC and 24.542 ns, and 8% less time (hand runs side by side,
+  2026-12-22).
+- Moving coupling capacitors under 1 fF to ground saved 6% of the time and
+  moved the gain by 0.8%, so it was left out.
 - The pulse bench now takes a 0.5 ns largest step and reads each peak as the
   vertex of a parabola through the largest sample and its neighbours. At tt
   on the reduced netlist this gave 81.73 mV/fC and 24.58 ns against 81.64 and

@@ -1,6 +1,6 @@
 """Reduce a flat extracted netlist for the channel benches.
 
-Usage: python3 scripts/reduce_extracted.py EXTRACTED.spice REDUCED.spice
+Usage: python3 scripts/reduce_extracted.py EXTRACTED.spice REDUCED.spice [--join NET ...]
 
 Magic writes a drawn block finger by finger, and each resistor body as a
 floating net with capacitors to its neighbours. The channel benches then spend
@@ -19,9 +19,13 @@ elements:
   capacitors under 1 aF, which Magic itself leaves out, and so does this
   script (22 aF in all in the preamplifier).
 
-Resistor segments stay as drawn. Joining them moves their body capacitance
-(the kit's resistor models put it at each segment's ends) from along the
-resistor to its two ends, which lowered the channel's gain by 5%.
+Resistor segments stay as drawn, because joining them moves their body
+capacitance (the kit's resistor models put it at each segment's ends) from
+along the resistor to its two ends, which lowered the channel's gain by 5%
+when every chain was joined. The bias chains named by --join, which end on a
+filter capacitor or a bias source, carry no signal and become one resistor
+each; its length is the segments' sum plus the contact length of each joint
+that disappears, so that the nominal resistance is kept.
 
 The output is a subcircuit with the extracted one's name and ports.
 """
@@ -33,6 +37,10 @@ import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODELS = ("rhigh", "rppd", "rsil")
+# Length that a resistor's two end contacts add, at tt and 27 C, from DC runs
+# of the kit's models at l = 10 and 30 um (w = 0.5 and 1 um agree within 10%).
+# A joint of two segments removes two contacts.
+CONTACT_LENGTH = {"rhigh": 0.10e-6, "rppd": 0.27e-6}
 FLOATING_OHMS = 1e14
 SMALLEST = 1e-18  # F, as Magic writes
 
@@ -176,6 +184,51 @@ class Netlist:
                     self.add_cap(x, y, links[x] * links[y] / total)
         self.floating.clear()
 
+    def join_chain(self, end):
+        """Join the series segments that run from net end into one resistor.
+
+        A joint is a net with two segment ends of one model, width and bulk
+        and nothing else. Capacitance on a joint moves to the two ends of the
+        joined resistor, split by the joint's place along it.
+        """
+        used = self.device_nets()
+        chain, net = [], end
+        while True:
+            nxt = [i for i, r in enumerate(self.res) if net in r[:2] and i not in chain]
+            if len(nxt) != 1 or (chain and (net in self.ports or used[net] != 2)):
+                break
+            segment = self.res[nxt[0]]
+            if chain and (segment[2:4] != self.res[chain[0]][2:4]
+                          or segment[4].get("w") != self.res[chain[0]][4].get("w")):
+                break
+            chain.append(nxt[0])
+            net = segment[1] if segment[0] == net else segment[0]
+        if not chain:
+            raise ReduceError(f"no resistor ends on {end}")
+        if len(chain) == 1:
+            return
+        first = self.res[chain[0]]
+        model = first[3]
+        if model not in CONTACT_LENGTH:
+            raise ReduceError(f"no contact length for {model}")
+        lengths = [value(self.res[i][4]["l"]) for i in chain]
+        total = sum(lengths)
+        place, at = end, 0.0
+        for i, length in zip(chain[:-1], lengths[:-1]):
+            segment = self.res[i]
+            place = segment[1] if segment[0] == place else segment[0]
+            at += length
+            share = at / total
+            for (a, b), c in list(self.caps.items()):
+                if place in (a, b):
+                    other = b if a == place else a
+                    del self.caps[(a, b)]
+                    self.add_cap(end, other, c * (1 - share))
+                    self.add_cap(net, other, c * share)
+        params = dict(first[4])
+        params["l"] = fmt(total + (len(chain) - 1) * CONTACT_LENGTH[model])
+        self.res = [r for k, r in enumerate(self.res) if k not in chain] + [[end, net, first[2], model, params]]
+
     def merge_fingers(self):
         groups = collections.OrderedDict()
         for d, g, s, b, model, params in self.mos:
@@ -229,12 +282,16 @@ def main(argv=None):
     ap.add_argument("source")
     ap.add_argument("target")
     ap.add_argument("--ground", default="VSSA", help="ground port (default VSSA)")
+    ap.add_argument("--join", nargs="*", default=[], metavar="NET",
+                    help="bias nets whose resistor chain becomes one resistor")
     args = ap.parse_args(argv)
     try:
         head, elements = read(args.source)
         net = Netlist(head, elements, args.ground)
         before = (len(net.mos), len(net.res), len(net.caps), net.total_cap())
         net.remove_floating()
+        for end in args.join:
+            net.join_chain(end)
         net.merge_fingers()
         net.drop_small()
         after = (len(net.mos), len(net.res), len(net.caps), net.total_cap())

@@ -80,3 +80,24 @@ def test_missing_end_fails(tmp_path):
     with pytest.raises(reduce.ReduceError, match="no complete"):
         reduced(str(path))
     assert reduce.main([str(path), str(tmp_path / "out.spice")]) == 1
+
+
+def test_joined_chain_keeps_resistance_and_moves_joint_charge():
+    head, elements = reduce.read(CASE)
+    net = reduce.Netlist(head, elements, "VSSA")
+    net.join_chain("A")
+    assert len(net.res) == 1
+    a, b, bulk, model, params = net.res[0]
+    assert {a, b} == {"A", "B"}
+    assert reduce.value(params["l"]) == pytest.approx(20.1e-6)
+    # the joint sits half way, so its 0.3 fF to ground splits evenly
+    assert net.caps[("A", "VSSA")] == pytest.approx(0.15e-15)
+    assert net.caps[("B", "VSSA")] == pytest.approx(0.15e-15)
+    assert all("net_1" not in pair for pair in net.caps)
+
+
+def test_join_on_a_net_without_resistor_fails():
+    head, elements = reduce.read(CASE)
+    net = reduce.Netlist(head, elements, "VSSA")
+    with pytest.raises(reduce.ReduceError, match="no resistor ends on G"):
+        net.join_chain("G")

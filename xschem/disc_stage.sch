@@ -214,3 +214,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=C8 model=cparasitic C=1f spiceprefi
 T {wire estimate} 40 1960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1950 0 0 {name=l127 lab=Z}
 C {lab_pin.sym} 0 2010 0 0 {name=l128 lab=VSSD}
+C {sg13g2_pr/cap_cpara.sym} 420 1980 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+T {wire estimate, also keeps the Schmitt edge within the solver's reach} 460 1960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1950 0 0 {name=l129 lab=Y}
+C {lab_pin.sym} 420 2010 0 0 {name=l130 lab=VSSD}
