@@ -77,9 +77,10 @@ CURRENT_PER_FC = 1e-15 / (PULSE_WIDTH - PULSE_EDGE)
 # A fire transient costs about 40 s, most of it where HIT switches, so the
 # search is one short bisection at the picked codes. The comparator needs some
 # signal beyond its DC trip to fire on a pulse (0.08 to 0.15 fC at tt), so the
-# bracket lies above the static estimate.
-BRACKET_FC = (0.0, 0.24)
-STEPS = 4  # to 0.015 fC
+# bracket lies above the static estimate. At ss_hot one channel of the
+# extracted core needed more than 0.225 fC, so the bracket is 0.32 fC wide.
+BRACKET_FC = (0.0, 0.32)
+STEPS = 4  # to 0.02 fC
 BASELINE_MATCH = 0.1e-3
 
 

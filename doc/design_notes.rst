@@ -420,6 +420,13 @@ Benches and sequencer
   0.0350 to 0.0375 fC after trim, 0.111 to 0.152 fC before and mean
   overdrives of 0.14 to 0.16 fC, as in the table of the four corners.
 
+- In the second CI run on the extracted core (clean clone, 2026-12-22), the
+  50% point of channel 11 of the second ss_hot sample lay above its start
+  bracket of 0 to 0.24 fC over the static estimate, where the schematic's
+  samples had needed at most 0.218 fC. The bracket is now 0 to 0.32 fC, and
+  four steps resolve 0.02 fC, which adds about 0.006 fC rms of rounding to
+  the measured spread.
+
 - Other benches were trimmed to what their rows judge. The loop bench
   measures the preamplifier's loop only in the runs at each detector
   capacitance and the other three loops only in the run without one, which
