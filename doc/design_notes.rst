@@ -523,6 +523,32 @@ Extracted core
   A 1 ns step read 82.06 mV/fC and 24.74 ns in 29 s, and the parabola did
   not bring the peaking back, so the waveform itself was late.
 
+- The clean-clone CI run of 2026-12-22 on the reduced extraction (commit
+  a19692f) met every built row at the four corners. Its figures, at 0 and
+  100 nA where two are given, and over the three samples for thr_disp:
+
+  =======  ============  ============  ===========  =========  =========  =======  ===============
+  Corner   Gain (mV/fC)  Peaking (ns)  lin_dev (%)  Walk (ns)  pm_shaper  ENC (e)  thr_disp (fC)
+  =======  ============  ============  ===========  =========  =========  =======  ===============
+  tt       81.8, 82.0    24.57, 24.51  1.93, 1.96   9.89       53.4       588.6    0.0274 to 0.0342
+  ss_hot   70.6, 71.0    28.76, 28.69  1.68, 1.75   11.73      55.0       666.4    0.0377 to 0.0470
+  ss_cold  102.1, 101.9  28.25, 28.25  1.71, 1.79   11.26      63.6       469.2    0.0213 to 0.0272
+  ff_cold  90.3, 90.6    20.37, 20.33  2.16, 2.18   8.10       50.3       518.8    0.0223 to 0.0272
+  =======  ============  ============  ===========  =========  =========  =======  ===============
+
+- thr_disp came to 0.047 fC in the second ss_hot sample, against 0.035 to
+  0.038 fC over the schematic's samples. Its 50% points after trim spread by
+  0.047 fC rms while the static trip points, which the trim equalises, spread
+  by about 0.02 fC. The rest is the overdrive that each channel needs beyond
+  its static trip to fire on the pulse, 0.09 to 0.23 fC in that sample, which
+  the trim does not see. The extracted core draws its mismatch in another
+  order, so its samples are other channels than the schematic's.
+- The trim bench took 51.8 processor-minutes in that run, 4.3 a sample,
+  against 84.4 in the first CI run on the extracted core. That run's netlist
+  still had every bias resistor segment (48 more a channel, 768 more in the
+  16-channel deck), and one of its samples failed early. We have not measured
+  how much of the difference each of the two made.
+
 Crossings
 ---------
 
