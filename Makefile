@@ -88,7 +88,8 @@ configs:
 	@echo $(CONFIGS)
 
 # Crossings of the specification's ranges, outside CI: each block's short
-# benches once at each corner of benches/crossings.toml.
+# benches once at each corner of benches/crossings.toml. The oppoint bench
+# reads devices by their schematic names, so it runs on the schematics.
 CROSSINGS := slow_cold_typ fast_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := pulse walk noise disc inject loop oppoint power
 
@@ -96,7 +97,8 @@ crossings: build
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  log=build/crossings/$$bench.$$corner.log; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner >$$log 2>&1 || status=1; \
+	  flags=; [ $$bench = oppoint ] && flags=--schematic; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner $$flags >$$log 2>&1 || status=1; \
 	  grep -E "^($$bench|row) " $$log || { echo "$$bench $$corner: no result, see $$log"; status=1; }; \
 	done; done; exit $$status
 

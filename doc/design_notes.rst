@@ -552,49 +552,58 @@ Extracted core
 Crossings
 ---------
 
-We ran ``make crossings`` once on 2026-12-22 (started 17:13 UTC, after
-``make build``), outside CI: the benches pulse, walk, noise, disc, inject,
-loop, oppoint and power, one after the other, at the four crossing corners
-of benches/crossings.toml. It took 17 min 39 s of wall time and 45.9 minutes
-of processor time (2740 s user, 15 s system, /usr/bin/time -v on 8 cores).
-All 32 runs finished and printed their figures; make ended with status 2
-because three rows were missed, all at ss_hot_bcs. The Makefile target
-needed no change. The runs are on the schematics of every cell (the rows
-say "on the schematic"), so they compare with the locked corners' runs on
-the schematics, not with the table above, which had three cells extracted.
+We first ran ``make crossings`` on 2026-12-22 at 17:13 UTC, on the
+schematics of every cell, and again at 23:49 UTC on the extracted core that
+the channel configuration now simulates. The second run took 17 min 9 s of
+wall time and 32.9 minutes of processor time (1952 s user, 24 s system,
+/usr/bin/time -v on 8 cores), with the benches pulse, walk, noise, disc,
+inject, loop, oppoint and power one after the other at the four crossing
+corners of benches/crossings.toml. Two things failed there:
+
+- The oppoint bench stopped at every crossing, because it reads devices by
+  their schematic names and the extracted netlist renames them. It now runs
+  on the schematics (``--schematic`` in the Makefile), and its four runs
+  were repeated so and gave the margins of the first run.
+- The pulse run at ss_hot_bcs and 100 nA stopped at 2.54 us with "timestep
+  too small" at the preamplifier's node X, 40 ns after the 4 fC pulse, while
+  every node was settling smoothly. The same deck ran through with Magic's
+  netlist (58.03 mV/fC, 21.84 ns), with the reduced netlist without joined
+  bias chains (58.03 mV/fC), and with the bias chains of the preamplifier
+  joined only in part (58.02 to 58.07 mV/fC, four hand runs). We have not
+  found the cause, and the case is in signoff/pending.
 
 The crossings are slow_cold_typ (ss, -30 C, 1.14 V, typical passives),
 fast_hot_low (ff, 85 C, 1.14 V, typical passives), ss_hot_bcs (ss, 85 C,
 1.14 V, bcs passives) and ff_cold_wcs (ff, -30 C, 1.26 V, wcs passives). All
 at 5 pF. Where two values are given they are at 0 and 100 nA (pulse and
-walk), or at 0.5 and 5 pF (pm_preamp). The injector step is the nominal
-step, then the range over the three mismatch samples that the row judges.
-The disc delays are at 19 mV and 800 mV of overdrive. The margin is the least saturation margin of the oppoint bench,
-with the device that has it.
+walk), or at 0.5 and 5 pF (pm_preamp). lin_dev is the larger of the two.
+The injector step is the range over the three mismatch samples that the row
+judges. The disc delays are at 19 mV and 800 mV of overdrive. The margin is
+the least saturation margin of the oppoint bench, with the device that has
+it, on the schematics.
 
 =================  =============  =============  ==============  ==============
 Figure             slow_cold_typ  fast_hot_low   ss_hot_bcs      ff_cold_wcs
 =================  =============  =============  ==============  ==============
-Gain (mV/fC)       94.73, 94.68   63.16, 63.59   56.73, 56.92 *  101.55, 101.80
-Peaking (ns)       23.60, 23.59   24.45, 24.35   20.76, 20.73    27.38, 27.32
-lin_dev (%)        1.80           1.51           1.99            1.40
-Walk (ns)          9.34, 9.32     10.02, 9.96    8.57, 8.55      11.18, 11.14
-ENC (e)            499.1          687.8          792.6           443.3
+Gain (mV/fC)       97.78, 97.73   64.57, 65.06   57.85 *, none   104.52, 104.78
+Peaking (ns)       24.39, 24.37   25.42, 25.33   21.88, none     27.95, 27.87
+lin_dev (%)        2.21           1.91           2.29            1.70
+Walk (ns)          9.64, 9.61     10.36, 10.30   8.98, 8.96      11.35, 11.31
+ENC (e)            502.0          691.2          798.7           445.2
 inj_1fc (%)        1.14           0.07           10.27           9.48
 inj_4fc (%)        1.14           0.06           10.30           9.46
-Step (fC)          0.0356;        0.0360;        0.0323;         0.0394;
-                   0.0375-0.0433  0.0381-0.0436  0.0339-0.0384   0.0419-0.0488
+Step (fC)          0.0373-0.0381  0.0377-0.0384  0.0337-0.0344   0.0414-0.0422
 Full scale (fC)    9.06           9.17           8.22            10.03
-pm_preamp (deg)    76.25, 81.10   80.51, 78.51   66.25, 65.53    79.98, 91.43
-pm_booster (deg)   92.79          96.75          98.22           90.69
-pm_shaper (deg)    57.51          48.93          40.36 *         62.97
+pm_preamp (deg)    73.46, 77.67   76.39, 75.70   60.82, 62.72    78.78, 88.16
+pm_booster (deg)   99.59          102.37         102.87          97.93
+pm_shaper (deg)    57.65          49.09          40.56 *         63.05
 pm_injref (deg)    72.37          70.00          74.55           66.43
-Power (mW)         0.361          0.404          0.377           0.453
+Power (mW)         0.358          0.401          0.374           0.448
 Margin (mV)        62.5, booster  7.2, booster   20.2, shaper    53.8, booster
                    MPS            MK             MPR             MI
-Delay 19 mV (ns)   4.18           4.24           4.63            3.69
-Delay 800 mV (ns)  2.76           2.37           2.73            2.30
-Disc walk (ns)     1.42           1.87           1.90            1.39
+Delay 19 mV (ns)   4.34           4.36           4.79            3.81
+Delay 800 mV (ns)  2.78           2.40           2.75            2.33
+Disc walk (ns)     1.56           1.96           2.04            1.48
 Hysteresis (mV)    0.74           0.58           1.04            0.42
 Trim LSB (mV)      1.85           2.72           2.64            2.00
 Trim range (mV)    57.3           84.3           81.8            61.9
@@ -602,15 +611,18 @@ Trim range (mV)    57.3           84.3           81.8            61.9
 
 A star marks a missed row.
 
-Every pulse run fired on the 2 fC hit and on the 2 fC hits 100 ns and 1 us
-after a 10 fC hit, and the 10 fC hit stayed over threshold for 31 to 56 ns.
+Every pulse run that finished (seven of eight) fired on the 2 fC hit and on
+the 2 fC hits 100 ns and 1 us after a 10 fC hit, and the 10 fC hit stayed
+over threshold for 32 to 55 ns.
 The locked rows are judged at the crossings too, and every other row
 printed was met: peaking, lin_dev, walk, enc, the four injector rows, the
 preamplifier, booster and injector reference phase margins, and power (a row the
 lock states at tt only, 0.36 to 0.45 mW here). The disc and oppoint benches
 have no rows.
 
-The rows missed, all at ss_hot_bcs:
+The rows missed are all at ss_hot_bcs. The figures below are from the first
+run, on the schematics, and the extracted core gives 57.85 mV/fC and
+40.56 deg:
 
 - gain: 56.725 mV/fC at 0 nA and 56.92 at 100 nA, against at least 60. A
   hand run of the pulse deck at 1 fC with each stage probed, at ss_hot_bcs
