@@ -547,7 +547,10 @@ Extracted core
   against 84.4 in the first CI run on the extracted core. That run's netlist
   still had every bias resistor segment (48 more a channel, 768 more in the
   16-channel deck), and one of its samples failed early. We have not measured
-  how much of the difference each of the two made.
+  how much of the difference each of the two made. The clean-clone run of
+  commit 9b56b41, with the same benches and netlists, gave the same figures
+  and took 63.6 processor-minutes in the trim bench, so the bench's time
+  varies by about a fifth between runs on this machine.
 
 Crossings
 ---------

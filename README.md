@@ -120,28 +120,31 @@ their tests in `doc/design_review.rst`.
 
 ## CI time
 
-`.ci/run` on a clean clone with 8 cores took 14.3 minutes of wall time and
-96.7 processor-minutes (5767 s user and 34 s system time from
+`.ci/run` on a clean clone with 8 cores took 15.7 minutes of wall time and
+112.6 processor-minutes (6716 s user and 41 s system time from
 `/usr/bin/time -v bash .ci/run`, 2026-12-22, the run of the results table).
 The table gives each bench's runs and their summed time in that run, from
 the file times of the run folders (`python3 scripts/bench_times.py
 build/signoff/ketfe/spec`). Each run is one ngspice thread, so its span is
-close to its processor time.
+close to its processor time. The clean-clone run before it, of the same
+benches and netlists with only documents changed since, took 14.3 minutes
+and 96.7 processor-minutes, with the trim bench at 51.8, so the times below
+vary by about a sixth from run to run on this machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 12 | 51.8 |
-| inject | 16 | 15.4 |
-| burst | 4 | 13.5 |
-| pulse | 8 | 7.0 |
-| walk | 8 | 3.1 |
-| loop | 12 | 2.7 |
-| noise | 4 | 0.4 |
+| trim | 12 | 63.6 |
+| inject | 16 | 17.9 |
+| burst | 4 | 12.7 |
+| pulse | 8 | 8.1 |
+| walk | 8 | 3.9 |
+| loop | 12 | 2.9 |
+| noise | 4 | 0.5 |
 | power | 1 | 0.1 |
 | injector_switch fault (inject, nominal runs) | 4 | under 1 |
 | preamp, booster and disc_pair configurations | | about 1 |
 
-Against the shares of the 150 processor-minutes, the trim bench takes 51.8
-of its 60 and the other transistor benches 42.2 of their 30, while the drawn
+Against the shares of the 150 processor-minutes, the trim bench takes 63.6
+of its 60 and the other transistor benches 46.1 of their 30, while the drawn
 blocks take about 1 of 15 and the fault under 1 of 10. The model bench and
 the flow, with 35 minutes left for them, are not built yet.
