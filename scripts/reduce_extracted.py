@@ -172,10 +172,10 @@ class Netlist:
         for net in sorted(self.floating):
             if used[net] or net in self.ports:
                 raise ReduceError(f"floating net {net} touches a device or port")
-            links = {}
+            links = collections.defaultdict(float)
             for (a, b), c in list(self.caps.items()):
                 if net in (a, b):
-                    links[b if a == net else a] = links.get(b if a == net else a, 0.0) + c
+                    links[b if a == net else a] += c
                     del self.caps[(a, b)]
             total = sum(links.values())
             others = sorted(links)
@@ -204,7 +204,9 @@ class Netlist:
             chain.append(nxt[0])
             net = segment[1] if segment[0] == net else segment[0]
         if not chain:
-            raise ReduceError(f"no resistor ends on {end}")
+            count = sum(end in r[:2] for r in self.res)
+            raise ReduceError(f"no resistor ends on {end}" if count == 0
+                              else f"{count} resistors end on {end}, so it starts no single chain")
         if len(chain) == 1:
             return
         first = self.res[chain[0]]
