@@ -29,71 +29,71 @@ C {sg13g2_pr/rhigh.sym} 0 240 0 0 {name=RB w=0.5u l=270u model=rhigh body=VSSA s
 C {lab_pin.sym} 0 210 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 0 270 0 0 {name=l10 lab=VBL}
 T {DC block bias, above 0.5 us at bcs} 60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MA l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MA l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 210 0 1 {name=l11 lab=L}
 C {lab_pin.sym} 580 240 0 0 {name=l12 lab=A}
 C {lab_pin.sym} 620 270 0 1 {name=l13 lab=S1A}
 C {lab_pin.sym} 620 240 0 1 {name=l14 lab=VSSA}
-T {signal pair, 40 um2 for offset} 660 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MR1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {signal pair, 30 um2 for offset, short and at 1.5 times the current so that 1/gm is a small share of the degeneration, which holds the gain at hot bcs} 660 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MR1 l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 1 {name=l15 lab=R}
 C {lab_pin.sym} 1180 240 0 0 {name=l16 lab=VBL}
 C {lab_pin.sym} 1220 270 0 1 {name=l17 lab=S1B}
 C {lab_pin.sym} 1220 240 0 1 {name=l18 lab=VSSA}
 T {signal pair reference side} 1260 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 240 0 0 {name=RS1 w=0.5u l=8.8u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 240 0 0 {name=RS1 w=0.5u l=11.8u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 210 0 0 {name=l19 lab=S1A}
 C {lab_pin.sym} 1800 270 0 0 {name=l20 lab=S1B}
 T {signal pair degeneration, sets gain with RS2} 1860 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MT1A l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MT1A l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l21 lab=S1A}
 C {lab_pin.sym} -20 480 0 0 {name=l22 lab=NBIAS}
 C {lab_pin.sym} 20 510 0 1 {name=l23 lab=T1A1}
 C {lab_pin.sym} 20 480 0 1 {name=l24 lab=VSSA}
-T {tail, 4 x 16 diode fingers in series-parallel, diode current at 16x area} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=MT1A2 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 4 x 24 diode fingers in series-parallel, diode current at 24x area} 60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=MT1A2 l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 450 0 1 {name=l25 lab=T1A1}
 C {lab_pin.sym} 580 480 0 0 {name=l26 lab=NBIAS}
 C {lab_pin.sym} 620 510 0 1 {name=l27 lab=T1A2}
 C {lab_pin.sym} 620 480 0 1 {name=l28 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MT1A3 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MT1A3 l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l29 lab=T1A2}
 C {lab_pin.sym} 1180 480 0 0 {name=l30 lab=NBIAS}
 C {lab_pin.sym} 1220 510 0 1 {name=l31 lab=T1A3}
 C {lab_pin.sym} 1220 480 0 1 {name=l32 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=MT1A4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=MT1A4 l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 450 0 1 {name=l33 lab=T1A3}
 C {lab_pin.sym} 1780 480 0 0 {name=l34 lab=NBIAS}
 C {lab_pin.sym} 1820 510 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 1820 480 0 1 {name=l36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MT1B l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MT1B l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l37 lab=S1B}
 C {lab_pin.sym} -20 720 0 0 {name=l38 lab=NBIAS}
 C {lab_pin.sym} 20 750 0 1 {name=l39 lab=T1B1}
 C {lab_pin.sym} 20 720 0 1 {name=l40 lab=VSSA}
-T {tail, 4 x 16 diode fingers in series-parallel, diode current at 16x area} 60 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MT1B2 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 4 x 24 diode fingers in series-parallel, diode current at 24x area} 60 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MT1B2 l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 690 0 1 {name=l41 lab=T1B1}
 C {lab_pin.sym} 580 720 0 0 {name=l42 lab=NBIAS}
 C {lab_pin.sym} 620 750 0 1 {name=l43 lab=T1B2}
 C {lab_pin.sym} 620 720 0 1 {name=l44 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MT1B3 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MT1B3 l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 1 {name=l45 lab=T1B2}
 C {lab_pin.sym} 1180 720 0 0 {name=l46 lab=NBIAS}
 C {lab_pin.sym} 1220 750 0 1 {name=l47 lab=T1B3}
 C {lab_pin.sym} 1220 720 0 1 {name=l48 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 720 0 0 {name=MT1B4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 720 0 0 {name=MT1B4 l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 690 0 1 {name=l49 lab=T1B3}
 C {lab_pin.sym} 1780 720 0 0 {name=l50 lab=NBIAS}
 C {lab_pin.sym} 1820 750 0 1 {name=l51 lab=VSSA}
 C {lab_pin.sym} 1820 720 0 1 {name=l52 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MF l=0.8u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MF l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l53 lab=FL}
 C {lab_pin.sym} -20 960 0 0 {name=l54 lab=OD}
 C {lab_pin.sym} 20 990 0 1 {name=l55 lab=S2A}
 C {lab_pin.sym} 20 960 0 1 {name=l56 lab=VSSA}
-T {feedback pair, wide for tail headroom, drains on the cascode sources for swing} 60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MR2 l=0.8u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {feedback pair, its 1/gm a larger share of RS2 so the gain rises where rhigh falls, 60 mV tail margin at ss_hot} 60 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MR2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l57 lab=FR}
 C {lab_pin.sym} 580 960 0 0 {name=l58 lab=VBL}
 C {lab_pin.sym} 620 990 0 1 {name=l59 lab=S2B}
@@ -145,23 +145,23 @@ C {lab_pin.sym} 1220 1410 0 1 {name=l91 lab=T2B3}
 C {lab_pin.sym} 1180 1440 0 0 {name=l92 lab=NBIAS}
 C {lab_pin.sym} 1220 1470 0 1 {name=l93 lab=VSSA}
 C {lab_pin.sym} 1220 1440 0 1 {name=l94 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1440 0 0 {name=MPL l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1440 0 0 {name=MPL l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1470 0 1 {name=l95 lab=FL}
 C {lab_pin.sym} 1780 1440 0 0 {name=l96 lab=L}
 C {lab_pin.sym} 1820 1410 0 1 {name=l97 lab=PL}
 C {lab_pin.sym} 1820 1440 0 1 {name=l98 lab=VDDA}
 T {mirror input, sensed at L through MCL} 1860 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MPR l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MPR l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1710 0 1 {name=l99 lab=FR}
 C {lab_pin.sym} -20 1680 0 0 {name=l100 lab=L}
 C {lab_pin.sym} 20 1650 0 1 {name=l101 lab=PR}
 C {lab_pin.sym} 20 1680 0 1 {name=l102 lab=VDDA}
-T {mirror output} 60 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1680 0 0 {name=RPL w=1u l=50u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {mirror output, wide for the 10.6 uA of both pairs} 60 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1680 0 0 {name=RPL w=1u l=30u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1650 0 0 {name=l103 lab=VDDA}
 C {lab_pin.sym} 600 1710 0 0 {name=l104 lab=PL}
 T {mirror degeneration, 0.1 V, cuts the mirror offset by 2} 660 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1680 0 0 {name=RPR w=1u l=50u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1680 0 0 {name=RPR w=1u l=30u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1650 0 0 {name=l105 lab=VDDA}
 C {lab_pin.sym} 1200 1710 0 0 {name=l106 lab=PR}
 T {mirror degeneration} 1260 1670 0 0 0.2 0.2 {}
@@ -177,11 +177,11 @@ C {lab_pin.sym} -20 1920 0 0 {name=l112 lab=NBIAS}
 C {lab_pin.sym} 20 1950 0 1 {name=l113 lab=VSSA}
 C {lab_pin.sym} 20 1920 0 1 {name=l114 lab=VSSA}
 T {output sink, 10 uA} 60 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1920 0 0 {name=CC model=cap_cmim w=4.3u l=4.3u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 600 1920 0 0 {name=CC model=cap_cmim w=5u l=5u spiceprefix=X m=1}
 C {lab_pin.sym} 600 1890 0 0 {name=l115 lab=FR}
 C {lab_pin.sym} 600 1950 0 0 {name=l116 lab=OD}
-T {Miller compensation into the cascode source, 50 deg at ff_cold} 660 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1920 0 0 {name=RI w=0.5u l=47u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {Miller compensation into the cascode source, 48 deg at ss and 85 C with bcs passives} 660 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1920 0 0 {name=RI w=0.5u l=42u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1890 0 0 {name=l117 lab=OD}
 C {lab_pin.sym} 1200 1950 0 0 {name=l118 lab=OUT}
 T {integration resistor} 1260 1910 0 0 0.2 0.2 {}
