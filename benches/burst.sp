@@ -28,6 +28,42 @@ xsensor in 0 bench_sensor
 * at 3.8 us, 210 ns after the last calibration injection.
 xvth xdut.sha vth 0 bench_threshold thold=3.8u
 
+* STEP PACING
+* The held peak depends on the time step across the calibration pulse (at tt
+* 0.5 mV lower at 0.5 ns than at 1 ns). Four 10 fF capacitors, driven by sines
+* an eighth of a period apart, hold the step near 1 ns through their own
+* truncation error for 71 ns from just before each calibration injection.
+* The rest of the run steps at up to 50 ns.
+.param pace_freq=28Meg
+.subckt bench_pacer start=0 cycles=2 phase=0
+von drive 0 sin(0 0.5 {pace_freq} {start} 0 {phase})
+voff drive pace sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 {phase})
+cpace pace 0 10f
+.ends bench_pacer
+xpace0 bench_pacer start=2.16u phase=0
+xpace1 bench_pacer start=2.16u phase=45
+xpace2 bench_pacer start=2.16u phase=90
+xpace3 bench_pacer start=2.16u phase=135
+xpace4 bench_pacer start=3.585u phase=0
+xpace5 bench_pacer start=3.585u phase=45
+xpace6 bench_pacer start=3.585u phase=90
+xpace7 bench_pacer start=3.585u phase=135
+
+* OUTPUT EDGES
+* d_cosim runs Icarus only once a step is accepted. An output more than 1 ns
+* (its delay) before the end of that step forces a step back, and a failed
+* retry leaves Icarus ahead of the analog time (time reversal error). A
+* breakpoint 0.5 ns after every clock edge where the harness changes an output
+* keeps those steps short. Each code takes 2975 ns from its start edge, with
+* edges at 0, 25, 1125, 1450, 2550 and 2900 ns, and done rises at 24787.5 ns.
+vedge edge 0 pwl(0 1 13n 0 1038n 1 1063n 0 2163n 1 2488n 0 3588n 1 3938n 0
++ 4013n 1 4038n 0 5138n 1 5463n 0 6563n 1 6913n 0 6988n 1 7013n 0 8113n 1
++ 8438n 0 9538n 1 9888n 0 9963n 1 9988n 0 11088n 1 11413n 0 12513n 1 12863n 0
++ 12938n 1 12963n 0 14063n 1 14388n 0 15488n 1 15838n 0 15913n 1 15938n 0
++ 17038n 1 17363n 0 18463n 1 18813n 0 18888n 1 18913n 0 20013n 1 20338n 0
++ 21438n 1 21788n 0 21863n 1 21888n 0 22988n 1 23313n 0 24413n 1 24763n 0
++ 24788n 1)
+
 * SEQUENCER
 aclock 0 clk clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[40Meg 40Meg]
@@ -56,9 +92,7 @@ xbh hit_a hit vddd 0 sg13g2_buf_1
 set num_threads=1
 save v(xdut.sha) v(vth) v(hit) v(strobe)
 
-* A 1 ns largest step holds the calibration peak 0.6 mV above that at 0.5 ns
-* (78.5 against 78.0 mV at ff_cold) and saves a quarter of the run.
-tran 0.2n 26u 0 1n
+tran 0.2n 25u 0 50n
 meas tran pedestal find v(xdut.sha) at=2.1u
 meas tran threshold find v(vth) at=3.9u
 let amp_1fc_mv = (threshold - pedestal) * 1000
