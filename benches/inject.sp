@@ -68,15 +68,19 @@ vstrobe strobe_src 0 pwl(0 0 0.05u 0 0.051u {vddd} 0.2u {vddd} 0.201u 0
 * From 4.7 us, with STROBE low, the codes count from 0 to 255, one every
 * 40 ns, so N takes the level of every code. Slots of 20 ns left the levels
 * up to 0.1 LSB short of settled after the large carries.
-.param sweep=4.7u
-vs0 code0 hold0 pulse(0 {vddd} {sweep + 40n} 1n 1n 39n 80n 128)
-vs1 code1 hold1 pulse(0 {vddd} {sweep + 80n} 1n 1n 79n 160n 64)
-vs2 code2 hold2 pulse(0 {vddd} {sweep + 160n} 1n 1n 159n 320n 32)
-vs3 code3 hold3 pulse(0 {vddd} {sweep + 320n} 1n 1n 319n 640n 16)
-vs4 code4 hold4 pulse(0 {vddd} {sweep + 640n} 1n 1n 639n 1280n 8)
-vs5 code5 hold5 pulse(0 {vddd} {sweep + 1280n} 1n 1n 1279n 2560n 4)
-vs6 code6 hold6 pulse(0 {vddd} {sweep + 2560n} 1n 1n 2559n 5120n 2)
-vs7 code7 hold7 pulse(0 {vddd} {sweep + 5120n} 1n 1n 5119n 10240n 1)
+* The code edges take 20 ps, so the buffers switch within the short steps
+* that follow the first breakpoint of an edge. With 1 ns edges a second run of
+* short steps followed the ramp, and the sweep took half again as many
+* iterations. The buffers set the edges that reach the injector.
+.param sweep=4.7u slot=40n edge=20p
+vs0 code0 hold0 pulse(0 {vddd} {sweep + slot} {edge} {edge} {slot - edge} {2*slot} 128)
+vs1 code1 hold1 pulse(0 {vddd} {sweep + 2*slot} {edge} {edge} {2*slot - edge} {4*slot} 64)
+vs2 code2 hold2 pulse(0 {vddd} {sweep + 4*slot} {edge} {edge} {4*slot - edge} {8*slot} 32)
+vs3 code3 hold3 pulse(0 {vddd} {sweep + 8*slot} {edge} {edge} {8*slot - edge} {16*slot} 16)
+vs4 code4 hold4 pulse(0 {vddd} {sweep + 16*slot} {edge} {edge} {16*slot - edge} {32*slot} 8)
+vs5 code5 hold5 pulse(0 {vddd} {sweep + 32*slot} {edge} {edge} {32*slot - edge} {64*slot} 4)
+vs6 code6 hold6 pulse(0 {vddd} {sweep + 64*slot} {edge} {edge} {64*slot - edge} {128*slot} 2)
+vs7 code7 hold7 pulse(0 {vddd} {sweep + 128*slot} {edge} {edge} {128*slot - edge} {256*slot} 1)
 
 * MISMATCH PROBE
 * Two equal devices that draw different currents mark a mismatch sample. The
