@@ -109,8 +109,43 @@ Shaper
   from 69.1 to 99.3 mV/fC and lin_dev from 1.37 to 1.87% over the four
   corners, and 50.2 degrees in the shaper loop at ff_cold.
 
+Gain over the passives
+~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 85 C and 1.14 V with bcs passives (a crossing outside the locked
+corners) the channel gave 57.85 mV/fC against at least 60, and the shaper loop
+40.56 degrees against at least 45. The gain of the stage is
+(RS2 + 2/gm2) / (RS1 + 2/gm1). Before the change, 2/gm1 was about 23 kOhm
+against an RS1 of 18 to 30 kOhm, while 2/gm2 was only a fifth of RS2. The
+denominator therefore followed gm while the numerator followed rhigh, and the
+gain fell wherever rhigh is low and the transistors are slow and hot. We
+made three attempts, each in hand runs of the pulse deck to 2.65 us with the
+drawn blocks extracted, at all eight corners (locked and crossing), on
+2026-12-23:
+
+- Signal pair at twice the current and width (40u/2u). The gain spread from
+  the highest to the lowest corner fell from 1.79 to 1.56. The PMOS mirror had
+  -30 mV of saturation margin at ss_hot_bcs, and peaking at ss_hot rose to
+  29.85 ns because of the larger gate capacitance.
+- Feedback pair narrower and longer (down to 2u/2u), so 2/gm2 takes a larger
+  share of RS2. The spread fell to 1.42, but the feedback pair's Vgs grew and
+  its tail stacks left saturation (S2 at 0.14 to 0.17 V). Lowering RS2 to
+  restore the gain broke linearity instead (lin_dev 12% at ff_cold), because
+  the feedback pair then carries more signal current.
+- Kept: signal pair short (30u/1u, the same Vgs at 1.5 times the current),
+  its tails at 24 fingers, the feedback pair at 8u/1u, RS1 at 11.8 um for the
+  nominal gain, and the mirror at 15u/1u with RPL and RPR at 30 um for the
+  larger current. The spread is 1.41 (68.2 to 96.3 mV/fC in the hand runs).
+  A signal pair at twice the current with RS1 raised to 13.5 um expanded by
+  4.6% at 4 fC at ss_cold, so the current was held at 1.5 times.
+
+The larger loop gain at bcs was met with CC at 5u x 5u (from 4.3u x 4.3u),
+which moved peaking up by about 1.2 ns, and RI at 42 um (from 47 um) brought it
+back. The shaper now draws 37 uA. The least tail margin is 59 mV (MT2A at
+ss_hot) and the mirror keeps 24 mV at ss_hot_bcs, as before.
+
 The figures below are from ``signoff sim signoff/ketfe.toml BENCH --corner C``
-on 2026-12-22, with the preamplifier, booster and discriminator pair
+on 2026-12-23, with the preamplifier, booster and discriminator pair
 extracted and the shaper from its schematic. All are at 5 pF. Gain, peaking
 and lin_dev_pct come from the pulse bench, the phase margin from the loop
 bench, and walk and ENC at 100 nA.
@@ -118,16 +153,14 @@ bench, and walk and ENC at 100 nA.
 =======  ==============  ============  ===========  =========  ==========  =======
 Corner   Gain (mV/fC)    Peaking (ns)  lin_dev (%)  Walk (ns)  pm_shaper   ENC (e)
 =======  ==============  ============  ===========  =========  ==========  =======
-tt       81.6 to 81.9    24.48, 24.54  1.82, 1.83   9.86                   589.5
-ss_hot   70.5 to 70.9    28.67, 28.75  1.58, 1.63   11.69      54.9        667.5
-ss_cold  102.0           28.24         1.58         11.23      63.6
-ff_cold  90.1            20.32         2.05         8.08       50.3
+tt       82.96, 83.22    24.62, 24.56  1.66, 1.66   10.13      58.4        588.7
+ss_hot   72.26, 72.58    28.82, 28.74  1.48, 1.48   12.01      60.2        665.9
+ss_cold  94.73, 94.61    28.31, 28.31  2.16, 1.88   11.66      67.3        469.6
+ff_cold  92.27, 92.49    20.40, 20.36  1.87, 1.87   8.34       55.3        519.7
 =======  ==============  ============  ===========  =========  ==========  =======
 
-Where two values are given the pulse bench ran at 0 and 100 nA. At ss_cold
-and ff_cold it ran at 0 nA only. Every pulse run still fires on the 2 fC hits
-100 ns and 1 us after a 10 fC hit, and the 10 fC hit stays over threshold for
-35 to 56 ns. Empty cells were not run, nor was the disc bench.
+Where two values are given the pulse bench ran at 0 and 100 nA. The CI run
+named in the README gives the figures of record.
 
 Discriminator
 -------------
@@ -555,55 +588,41 @@ Extracted core
 Crossings
 ---------
 
-We first ran ``make crossings`` on 2026-12-22 at 17:13 UTC, on the
-schematics of every cell, and again at 23:49 UTC on the extracted core that
-the channel configuration now simulates. The second run took 17 min 9 s of
-wall time and 32.9 minutes of processor time (1952 s user, 24 s system,
-/usr/bin/time -v on 8 cores), with the benches pulse, walk, noise, disc,
-inject, loop, oppoint and power one after the other at the four crossing
-corners of benches/crossings.toml. Two things failed there:
+``make crossings`` runs the benches pulse, walk, noise, disc, inject, loop,
+oppoint and power one after the other at the four crossing corners of
+benches/crossings.toml, on the extracted core (oppoint on the schematics,
+because it reads devices by their schematic names). The crossings are
+slow_cold_typ (ss, -30 C, 1.14 V, typical passives), fast_hot_low (ff, 85 C,
+1.14 V, typical passives), ss_hot_bcs (ss, 85 C, 1.14 V, bcs passives) and
+ff_cold_wcs (ff, -30 C, 1.26 V, wcs passives), all at 5 pF.
 
-- The oppoint bench stopped at every crossing, because it reads devices by
-  their schematic names and the extracted netlist renames them. It now runs
-  on the schematics (``--schematic`` in the Makefile), and its four runs
-  were repeated so and gave the margins of the first run.
-- The pulse run at ss_hot_bcs and 100 nA stopped at 2.54 us with "timestep
-  too small" at the preamplifier's node X, 40 ns after the 4 fC pulse, while
-  every node was settling smoothly. The same deck ran through with Magic's
-  netlist (58.03 mV/fC, 21.84 ns), with the reduced netlist without joined
-  bias chains (58.03 mV/fC), and with the bias chains of the preamplifier
-  joined only in part (58.02 to 58.07 mV/fC, four hand runs). We have not
-  found the cause, and the case is in signoff/pending.
-
-The crossings are slow_cold_typ (ss, -30 C, 1.14 V, typical passives),
-fast_hot_low (ff, 85 C, 1.14 V, typical passives), ss_hot_bcs (ss, 85 C,
-1.14 V, bcs passives) and ff_cold_wcs (ff, -30 C, 1.26 V, wcs passives). All
-at 5 pF. Where two values are given they are at 0 and 100 nA (pulse and
-walk), or at 0.5 and 5 pF (pm_preamp). lin_dev is the larger of the two.
-The injector step is the range over the three mismatch samples that the row
-judges. The disc delays are at 19 mV and 800 mV of overdrive. The margin is
-the least saturation margin of the oppoint bench, with the device that has
-it, on the schematics.
+The run of record started on 2026-12-23 at 02:40 UTC, after the shaper change
+(see Gain over the passives), and took 13.6 minutes of wall time on 8 cores;
+its processor time was not measured. Every bench finished at every crossing
+and every locked row is met there. Where two values are given below they are
+at 0 and 100 nA (pulse and walk), or at 0.5 and 5 pF (pm_preamp). lin_dev is
+the larger of the two. The injector step is the range over the three mismatch
+samples that the row judges. The disc delays are at 19 mV and 800 mV of
+overdrive. The margin is the least saturation margin of the oppoint bench.
 
 =================  =============  =============  ==============  ==============
 Figure             slow_cold_typ  fast_hot_low   ss_hot_bcs      ff_cold_wcs
 =================  =============  =============  ==============  ==============
-Gain (mV/fC)       97.78, 97.73   64.57, 65.06   57.85 *, none   104.52, 104.78
-Peaking (ns)       24.39, 24.37   25.42, 25.33   21.88, none     27.95, 27.87
-lin_dev (%)        2.21           1.91           2.29            1.70
-Walk (ns)          9.64, 9.61     10.36, 10.30   8.98, 8.96      11.35, 11.31
-ENC (e)            502.0          691.2          798.7           445.2
+Gain (mV/fC)       94.95, 94.90   68.96, 69.46   67.72, 67.95    95.70, 95.93
+Peaking (ns)       24.39, 24.36   25.49, 25.39   21.96, 21.91    28.13, 28.06
+lin_dev (%)        1.79           1.60           1.96            1.64
+Walk (ns)          9.94, 9.91     10.63, 10.57   9.18, 9.16      11.77, 11.73
+ENC (e)            502.0          691.4          802.6           446.1
 inj_1fc (%)        1.14           0.07           10.27           9.48
 inj_4fc (%)        1.14           0.06           10.30           9.46
 Step (fC)          0.0373-0.0381  0.0377-0.0384  0.0337-0.0344   0.0414-0.0422
 Full scale (fC)    9.06           9.17           8.22            10.03
-pm_preamp (deg)    73.46, 77.67   76.39, 75.70   60.82, 62.72    78.78, 88.16
-pm_booster (deg)   99.59          102.37         102.87          97.93
-pm_shaper (deg)    57.65          49.09          40.56 *         63.05
+pm_preamp (deg)    73.64, 77.61   76.64, 75.62   61.17, 62.69    78.90, 88.12
+pm_booster (deg)   98.27          100.72         101.45          96.62
+pm_shaper (deg)    61.93          54.59          47.54           66.76
 pm_injref (deg)    72.37          70.00          74.55           66.43
-Power (mW)         0.358          0.401          0.374           0.448
-Margin (mV)        62.5, booster  7.2, booster   20.2, shaper    53.8, booster
-                   MPS            MK             MPR             MI
+Power (mW)         0.363          0.406          0.379           0.454
+Margin (mV)        58.5           7.2            23.5            53.7
 Delay 19 mV (ns)   4.34           4.36           4.79            3.81
 Delay 800 mV (ns)  2.78           2.40           2.75            2.33
 Disc walk (ns)     1.56           1.96           2.04            1.48
@@ -612,70 +631,35 @@ Trim LSB (mV)      1.85           2.72           2.64            2.00
 Trim range (mV)    57.3           84.3           81.8            61.9
 =================  =============  =============  ==============  ==============
 
-A star marks a missed row.
+The ENC at ss_hot_bcs (802.6 e) is over the stretch figure of 700 e, which the
+lock states at tt only. It is printed because the crossing configuration
+judges every row.
 
-Every pulse run that finished (seven of eight) fired on the 2 fC hit and on
-the 2 fC hits 100 ns and 1 us after a 10 fC hit, and the 10 fC hit stayed
-over threshold for 32 to 55 ns.
-The locked rows are judged at the crossings too, and every other row
-printed was met: peaking, lin_dev, walk, enc, the four injector rows, the
-preamplifier, booster and injector reference phase margins, and power (a row the
-lock states at tt only, 0.36 to 0.45 mW here). The disc and oppoint benches
-have no rows.
+Two margins stay below the plan's 50 mV saturation budget. At fast_hot_low
+the booster's sink MK has 7.2 mV, because its drain is the summing node F,
+which rests at the input device's Vgs (189 mV at ff and 85 C) while MK needs
+182 mV. At ss_hot_bcs the shaper's mirror (MPL and MPR) has 23.5 mV. Neither
+moves a row at any crossing.
 
-The rows missed are all at ss_hot_bcs. The figures below are from the first
-run, on the schematics, and the extracted core gives 57.85 mV/fC and
-40.56 deg:
+Earlier runs, kept for their failures:
 
-- gain: 56.725 mV/fC at 0 nA and 56.92 at 100 nA, against at least 60. A
-  hand run of the pulse deck at 1 fC with each stage probed, at ss_hot_bcs
-  and again with the wcs passives of ss_hot (same transistors, temperature
-  and supply), gave 56.7 and 69.1 mV/fC. Against wcs, the preamplifier's
-  output peak is 11% lower (7.71 against 8.71 mV), the booster's gain 5%
-  higher (3.56 against 3.38), the shaper's coupling 2% lower and the
-  shaper's own gain 10% lower (2.27 against 2.52). rhigh is 1020 ohm/sq at
-  bcs and 1700 at wcs. The preamplifier's peak falls although Cf (cap_cmim)
-  is 10% smaller at bcs, which points to its rhigh Rf, whose Rf Cf is short
-  against the preamplifier's rise. We take it that the shaper loses gain
-  because a smaller rhigh RS1 leaves more of the input degeneration to 1/gm of MA and MR1,
-  which is largest at ss and 85 C. The locked corners put ss with wcs
-  passives, which hold the gain up. fast_hot_low (ff and 85 C at typical
-  passives) is at 63.2 mV/fC, 5% above the limit, so the low end is set by
-  heat and low rhigh together.
-- pm_shaper: 40.36 deg (40.45 at 0.5 pF) against at least 45. The loop
-  command's own log gives the unity gain at 51.1 MHz. A second loop run at
-  ss_hot gives 54.8 deg at 35.6 MHz. Between the two,
-  the phase of the return ratio at one frequency moves by at most 3.3 deg
-  (-125.1 and -127.7 deg at 35.5 MHz, -135.7 and -139.0 deg at 50 MHz),
-  while its magnitude is 1.4 to 1.6 times higher at bcs from 1 to 100 MHz.
-  The low passives (RS2 in rhigh, CC in cap_cmim) raise the loop gain, and
-  the unity-gain point moves up to where the slow transistors' poles have already
-  taken the phase. fast_hot_low is the next lowest, at 48.93 deg.
-- enc_typ: 792.6 e against 700. This is a stretch row the lock states at tt
-  only; it is printed at the crossing because the configuration judges every
-  row there. The enc row (900 e) is met. ss_hot_bcs has the highest ENC of
-  the crossings (its shortest peaking, 20.7 ns, and its lowest rhigh Rf
-  both raise it; we have not broken it down).
+- 2026-12-22, on the schematics and then on the extracted core, before the
+  shaper change. The gain at ss_hot_bcs was 57.85 mV/fC against at least 60,
+  and the shaper loop had 40.56 degrees against at least 45. Both are mended
+  by the change above.
+- The oppoint bench stopped at every crossing on the extracted netlists,
+  because the extraction renames devices. It now runs on the schematics.
+- The pulse run at ss_hot_bcs and 100 nA on the extracted core stopped at
+  2.54 us with "timestep too small" at the preamplifier's node X, 40 ns after
+  the 4 fC pulse. The same deck ran through with Magic's netlist and with the
+  reduced netlist without joined bias chains. After the shaper change it runs
+  through with the joined chains as well. We have not found the cause, so a
+  return of this failure at another corner would not surprise us.
 
-Not rows, but below the plan's 50 mV saturation budget: at fast_hot_low the
-booster's sink MK has 7.2 mV. Its drain is the summing node F, which rests
-at the input device's Vgs, only 189 mV at ff and 85 C, while MK needs
-182 mV (hand operating point of the oppoint deck: MK at 1.96 uA, the
-booster output resting at 0.469 V). At ss_hot_bcs the shaper's mirror
-device MPR has 20.2 mV. The injector is near its limits where Cinj follows
-the passives: 8.22 fC full scale at ss_hot_bcs against at least 8, and a
-0.0488 fC step in one sample at ff_cold_wcs against at most 0.05. The trim
-LSB is lowest at slow_cold_typ (1.85 mV), as at ss_cold.
-
-Besides ``make crossings`` we ran, one at a time afterwards: the loop bench
-again at ss_hot_bcs (same figures; its log holds the unity-gain
-frequencies) and once at ss_hot, the oppoint bench again at slow_cold_typ
-and fast_hot_low (same figures, to read the device names), and by hand the
-1 fC pulse deck at ss_hot_bcs with bcs and with wcs passives and the
-oppoint deck at fast_hot_low with MK probed. Each took under a minute.
-
-No circuit was changed; the three misses and the two margins are listed in
-signoff/pending for the lead to decide on a mend.
+The crossing configuration keeps both mended cases as rows of its own,
+gain_hot_bcs (gain at 0 and 100 nA) and pm_shaper_hot_bcs, both at
+ss_hot_bcs. They met 67.72 mV/fC and 47.54 degrees in single-bench runs of
+2026-12-23 after the full run above.
 
 Project plumbing
 ----------------
