@@ -505,6 +505,44 @@ Benches and sequencer
   instead of about 65 s, the samples 80 to 89 s, and every figure agreed with
   the former deck within 0.001 fC (signoff sim at tt with both decks,
   2026-12-22).
+- Most of a mismatch sample's time went to the code edges of the sweep
+  (58,314 transient iterations at tt sample 1, about 4,400 of them before
+  4.6 us). A 1 ns edge gave two runs of short steps, one as the buffers
+  switched inside the ramp and one after the breakpoint at its end. The sweep
+  edges now take 20 ps, which leaves one run of short steps an edge. Sample 1
+  at tt took 39,991 iterations, every level of N agreed with the 1 ns sweep
+  within 0.0014 LSB and every step within 0.0018 LSB, and the charge figures
+  were unchanged to every printed digit. The samples took 38 to 45 s of user
+  time at tt and ff_cold against 52 to 60 s (hand runs of the signoff run
+  folders at both corners, 2026-12-23, on a shared machine). The worst code
+  moved in three of six samples, because the largest steps at codes 16+32k
+  lie within 1e-4 LSB of each other.
+- Gray order, one bit switching a slot, saved only 1% more and read the
+  steps 0.2 to 0.4% larger, because neighbouring codes are then read far
+  apart in time and a slow tail after a flip of bit 5, 6 or 7 (0.014 LSB at
+  codes 160 to 163) goes straight into a step. Slots of 25 and 30 ns moved
+  the step by up to 0.9%. Behavioural bit sources with smooth edges set no
+  breakpoints but took as many iterations.
+- The burst bench stepped at up to 1 ns over 26 us (30,500 points, 180 s at
+  tt). A larger step alone fails in two ways. The follower's held peak
+  depends on the step across the calibration pulse (82.41 mV at 1 ns, 81.91
+  at 0.53 ns, 82.90 at 10 ns at tt). And d_cosim runs Icarus only once a step
+  is accepted, so an output change found well inside a long step forces a
+  step back, and a failed retry leaves Icarus ahead of the analog time
+  ("time reversal", which signoff counts as a failed run). With a 20 ns
+  largest step the run failed so at the STROBE edge at 9.99 us, with 10 ns at
+  the done edge at 24.79 us.
+- The burst bench now steps at up to 50 ns and stops at 25 us (done rises at
+  24.79 us). Four 10 fF capacitors driven by 28 MHz sines an eighth of a
+  period apart hold the step at 1 ns through their own truncation error for
+  71 ns from each calibration injection. A PWL source puts a breakpoint
+  0.5 ns after each of the 50 clock edges where the harness changes an
+  output, so these times must follow any change of the harness schedule.
+  All four corners gave 0 errors, thresholds within 0.08 mV of the 1 ns deck
+  (82.42 mV at tt) and 66 to 70 s of user time against 169 to 202 s
+  (``signoff sim signoff/ketfe.toml burst --corner C``, one at a time,
+  2026-12-23). Driving the code lines straight from the bridge would save
+  another 14%, but the buffers stay for a realistic drive of the injector.
 
 
 Extracted core
