@@ -65,11 +65,16 @@ GAIN_GUESS = 0.085
 FREEZE = len(STATES) * HOLD
 
 # SENSOR PULSE
-PULSE_START = 10e-9  # fire runs
+# A fire run starts from its operating point, so its baseline needs no quiet
+# stretch before the pulse. The pulse comes once the steps have grown to
+# MAX_STEP, and the baseline is taken from t = 0.
+PULSE_START = 2e-9  # fire runs
 GAIN_PULSE = FREEZE + 30e-9  # scan run
 PULSE_EDGE = 0.2e-9
 PULSE_WIDTH = 2e-9
-STOP = 60e-9  # HIT fired 27 ns after the pulse at tt; a HIT still switching at the end fails the run
+BASE_WINDOW = 8e-9
+AFTER_PULSE = 46e-9  # HIT last moved 40 ns after the pulse at ss_hot; a HIT still switching at the end fails the run
+STOP = PULSE_START + AFTER_PULSE
 MAX_STEP = 500e-12  # moves the 1 fC peaks by about 0.1 mV, all channels alike
 CURRENT_PER_FC = 1e-15 / (PULSE_WIDTH - PULSE_EDGE)
 
@@ -245,6 +250,11 @@ def nodesets(directory, one_channel_lines, name, vddd, codes, one_channel_code=M
         if not name_.startswith("v(") or "#" in name_:
             continue
         node = name_[2:-1]
+        # The resistors' thermal nodes carry no power and solve at 0 V. In each
+        # early iteration of the operating point every nodeset costs a search
+        # through all the nodes, so these are left out.
+        if node.endswith(".dt") and value == 0:
+            continue
         first, dot, rest = node.partition(".")
         if first in SHARED_NODES:
             lines.append(f".nodeset v({node})={value:.9g}")
@@ -281,10 +291,11 @@ def inject(charges):
 
 
 def measures(c, start=PULSE_START, stop=STOP):
+    before = max(start - BASE_WINDOW, 0.0)
     return [
-        f"meas tran base{c} avg v(xch{c}.sha) from={start - 8e-9:.6g} to={start:.6g} > /dev/null",
+        f"meas tran base{c} avg v(xch{c}.sha) from={before:.6g} to={start:.6g} > /dev/null",
         f"meas tran peak{c} max v(xch{c}.sha) from={start:.6g} to={stop:.6g} > /dev/null",
-        f"meas tran quiet{c} max v(hit{c}) from={start - 8e-9:.6g} to={start:.6g} > /dev/null",
+        f"meas tran quiet{c} max v(hit{c}) from={before:.6g} to={start:.6g} > /dev/null",
         f"meas tran top{c} max v(hit{c}) from={start:.6g} to={stop:.6g} > /dev/null",
         f"meas tran end{c} find v(hit{c}) at={stop:.6g} > /dev/null",
     ]
@@ -339,7 +350,7 @@ def scan(header, cells, directory, vddd):
     """Trip points through the scan, then the gains at 1 fC, in one transient."""
     guess = nodesets(directory, scan_netlist(header, cells, [PLACEHOLDER], vddd), "scan_one", vddd,
                      [STATES[0]] * CHANNELS, STATES[0])
-    stop = GAIN_PULSE + STOP - PULSE_START
+    stop = GAIN_PULSE + AFTER_PULSE
     probes = " ".join(f"v(vth{c}) v(xch{c}.sha)" for c in range(CHANNELS))
     lines = [f"save {probes} " + " ".join(f"v(hit{c})" for c in range(CHANNELS)),
              f"tran 1n {stop:.6g} 0 {SCAN_STEP:.6g}",
