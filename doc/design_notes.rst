@@ -443,6 +443,29 @@ Benches and sequencer
   Total                                                689       558
   ======  ========  =========  ==========  ==========  ========  ========
 
+- A later pass on 2026-12-23 found the rest of a sample's time in fixed
+  costs and in the fire transients. Loading a 16-channel deck takes about
+  8 s and the bench loads two. An operating-point iteration costs about
+  0.2 s, because every nodeset zeroes its matrix row with a search through
+  all 10,951 nodes. Of the four fire transients (about 140 s), 86% lies
+  between 33 and 45 ns after the pulse, where the comparators regenerate and
+  HIT switches. The fire pulse now comes at 2 ns with its baseline from
+  t = 0, the runs end 46 ns after the pulse (HIT last moved at 40.1 ns, at
+  ss_hot), and the resistors' thermal nodes (624 of 2,627 nodesets, all at
+  0 V) get no nodeset. tt sample 1 took 189 and 198 s of user time against
+  190 to 202 s before, about 3% and less than the run-to-run spread of this
+  machine. Every figure, code, pedestal and search bound stayed the same at
+  tt and ss_hot, samples 1 to 3 (``signoff sim signoff/ketfe.toml trim
+  --corner C -j 1`` with both versions).
+- A looser trtol in the fire decks would pay (28 cut the iterations from
+  6,851 to 4,417 and the run to 136 s), but at ss_hot sample 3 one channel's
+  highest HIT level in the last step fell from 0.585 to 0.551 V, across the
+  0.57 V judge, and thr_disp moved from 0.03771 to 0.03546 fC. At 14 the
+  same channel would sit on the judge. The partial HIT levels of channels
+  near their 50% point move by up to 0.05 V between trtol of 3.5 and 7, so
+  such a channel is judged with a numerical uncertainty of that size
+  whatever the tolerance. The bench keeps the default.
+
   The samples ran side by side on one core each, so a sample's time is its
   wall time from its first deck to its result, and the totals are the
   processor time from ``/usr/bin/time``. Both runs were made on a machine
