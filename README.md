@@ -113,8 +113,9 @@ make crossings  # each block's short benches at the crossing corners, outside CI
 `make` prints the gain, the peaking time and whether a 2 fC pulse fired at
 tt. `signoff sim signoff/ketfe.toml BENCH --corner tt` runs one bench while
 designing. `make layout-png` redraws the block pictures in `doc/`. The
-results of `make crossings` are in `doc/design_notes.rst` (Crossings), and
-the misses it found at ss_hot_bcs are in `signoff/pending`. Design decisions
+results of `make crossings` are in `doc/design_notes.rst` (Crossings), where
+every locked row is met, and `benches/crossings.toml` keeps the cases mended
+at ss_hot_bcs as rows of its own. Design decisions
 and failures are in `doc/design_notes.rst`, and the review findings with
 their tests in `doc/design_review.rst`.
 
