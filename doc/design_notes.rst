@@ -566,6 +566,31 @@ Benches and sequencer
   (``signoff sim signoff/ketfe.toml burst --corner C``, one at a time,
   2026-12-23). Driving the code lines straight from the bridge would save
   another 14%, but the buffers stay for a realistic drive of the injector.
+- The pulse bench stepped at a fixed 0.5 ns through 6.3 us (13059 points at
+  tt) and the walk bench through 3.2 us (6561 points), though most of each
+  run is baseline and slow tails. Both now step at up to 50 ns, with the step
+  paced across each measured sensor pulse as in the burst bench. The pulse
+  deck paces at 140 MHz (a step near 0.39 ns) for 57 ns from each pulse and
+  for 157 ns from the 10 fC pulse at 3 us, which covers the 2 fC hit at
+  3.1 us. The 10 fC pulse at 5 us is not paced, because only its tail reaches
+  the hit at 6 us. The walk deck paces at 112 MHz (0.48 ns) for 54 ns from
+  each of its three pulses.
+- A 56 MHz pace (0.96 ns) read every gain 0.23 to 0.37% high and peaking
+  0.15 ns late, as a fixed 1 ns step had done. At 112 MHz every pulse figure
+  agreed with the fixed 0.5 ns deck except the 2 fC gain (0.10% high). A
+  fixed 0.25 ns step showed that the 0.5 ns deck itself read the 2 fC gain
+  about 0.1% low against the others, and 140 MHz splits that difference.
+  One pace serves every pulse, because lin_dev compares gains read at one
+  step. In the walk deck a 140 MHz pace moved the follower's held peak by
+  0.09%, so it keeps 112 MHz.
+- Against the fixed-step decks, every figure moved by at most 0.081% in gain,
+  0.033 points in lin_dev, 0.045 ns in peaking and hit times, 0.046% in the
+  walk threshold and 0.013 ns in walk, and every hit flag stayed the same,
+  at all four corners and both leakage currents. A pulse run took 13.6 to
+  16.4 s of user time against 44.5 to 56.1 s, and a walk run 6.7 to 9.8 s
+  against 23.3 to 29.6 s (``signoff sim signoff/ketfe.toml pulse|walk
+  --corner C -j 1`` under /usr/bin/time, before and after, 2026-12-23, on a
+  shared machine).
 
 
 Extracted core
