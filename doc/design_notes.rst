@@ -670,6 +670,23 @@ Extracted core
   commit 9b56b41, with the same benches and netlists, gave the same figures
   and took 63.6 processor-minutes in the trim bench, so the bench's time
   varies by about a fifth between runs on this machine.
+- The clean-clone CI run of 2026-12-23 (commit cde49af), after the shaper
+  change of Gain over the passives and the bench cost changes of Benches and
+  sequencer, met every built row at the four corners in 9.1 minutes of wall
+  time and 66.8 processor-minutes, with 45.9 in the trim bench:
+
+  =======  ============  ============  ===========  =========  =========  =======  ===============
+  Corner   Gain (mV/fC)  Peaking (ns)  lin_dev (%)  Walk (ns)  pm_shaper  ENC (e)  thr_disp (fC)
+  =======  ============  ============  ===========  =========  =========  =======  ===============
+  tt       82.9, 83.2    24.59, 24.53  1.69, 1.67   10.16      58.4       588.7    0.0265 to 0.0333
+  ss_hot   72.2, 72.6    28.80, 28.72  1.51, 1.48   12.06      60.2       665.9    0.0357 to 0.0385
+  ss_cold  94.7, 94.6    28.30, 28.29  2.15, 1.87   11.68      67.3       469.6    0.0241 to 0.0293
+  ff_cold  92.2, 92.4    20.37, 20.33  1.88, 1.89   8.36       55.3       519.7    0.0212 to 0.0274
+  =======  ============  ============  ===========  =========  =========  =======  ===============
+
+  thr_disp at ss_hot is down from 0.047 to 0.0385 fC. The shaper change
+  moves every sample's pedestals, so the samples are other channels again,
+  and we have not broken the change down further.
 
 Crossings
 ---------

@@ -153,7 +153,8 @@ finding, how the design answers it and the bench or run that shows it.
        cap_cmim, so one time constant no longer follows cap_cmim. The spread
        fell from 1.51 to 1.41.
      - peaking row at every corner on the extracted core (20.33 to
-       28.76 ns in the clean-clone CI run of 2026-12-22)
+       28.80 ns in the clean-clone CI run of 2026-12-23, after the shaper
+       change for the crossings)
    * - R13
      - The injector's step from code 127 to 128 was 0.040 to 0.058 fC over six
        mismatch samples at tt, while the step row was judged without

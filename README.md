@@ -49,34 +49,34 @@ configuration.
 
 | Row | Limit | Worst | Corner | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| enc | at most 900 e | 666.426 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| enc_typ | at most 700 e | 588.61 | tt | stretch, met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| peaking | at least 18, at most 30 ns | 28.764 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| gain | at least 60, at most 110 mV/fC | 102.079 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| walk | at most 16 ns | 11.734 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| thr_disp | at most 0.05 fC | 0.04704 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| thr_pre | none, printed fC | 0.07652 to 0.1262 | 12 runs | stretch, printed | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| inj_1fc | at most 15 % | 10.6376 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| inj_4fc | at most 15 % | 10.646 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| inj_step | at most 0.05 fC | 0.0424668 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| inj_full_scale | at least 8 fC | 8.18803 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| power | at most 0.65 mW | 0.408795 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| hit_typ | at most 0 hits | 0 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| hit | at most 0 hits | 0 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| pm_preamp | at least 45 deg | 69.93 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| pm_booster | at least 45 deg | 98.64 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| pm_shaper | at least 45 deg | 50.33 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| pm_injref | at least 45 deg | 69.98 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
-| model_peak | at most 5 % | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
-| model_lin | at most 5 % | not measured |  | stretch, not measured |  | CI, clean clone, 2026-12-22 |
-| seq_bench | at most 0 checks | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
-| seq_reset | at most 0 outputs | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
-| flow_route | at most 0 violations | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
-| flow_setup_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
-| flow_hold_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
-| flow_setup_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
-| flow_hold_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-22 |
-| lin_dev | at most 5 % | 2.18289 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-22 |
+| enc | at most 900 e | 665.881 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| enc_typ | at most 700 e | 588.679 | tt | stretch, met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| peaking | at least 18, at most 30 ns | 28.7962 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| gain | at least 60, at most 110 mV/fC | 72.2303 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| walk | at most 16 ns | 12.059 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| thr_disp | at most 0.05 fC | 0.03853 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| thr_pre | none, printed fC | 0.08708 to 0.1469 | 12 runs | stretch, printed | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| inj_1fc | at most 15 % | 10.6376 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| inj_4fc | at most 15 % | 10.646 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| inj_step | at most 0.05 fC | 0.0424639 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| inj_full_scale | at least 8 fC | 8.18803 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| power | at most 0.65 mW | 0.414413 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| hit_typ | at most 0 hits | 0 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| hit | at most 0 hits | 0 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| pm_preamp | at least 45 deg | 69.88 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| pm_booster | at least 45 deg | 97.37 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| pm_shaper | at least 45 deg | 55.32 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| pm_injref | at least 45 deg | 69.98 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
+| model_peak | at most 5 % | not measured |  | pending |  | CI, clean clone, 2026-12-23 |
+| model_lin | at most 5 % | not measured |  | stretch, not measured |  | CI, clean clone, 2026-12-23 |
+| seq_bench | at most 0 checks | not measured |  | pending |  | CI, clean clone, 2026-12-23 |
+| seq_reset | at most 0 outputs | not measured |  | pending |  | CI, clean clone, 2026-12-23 |
+| flow_route | at most 0 violations | not measured |  | pending |  | CI, clean clone, 2026-12-23 |
+| flow_setup_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-23 |
+| flow_hold_slow | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-23 |
+| flow_setup_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-23 |
+| flow_hold_fast | at least 0 ns | not measured |  | pending |  | CI, clean clone, 2026-12-23 |
+| lin_dev | at most 5 % | 2.15048 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone, 2026-12-23 |
 
 <!-- end of results -->
 
@@ -121,31 +121,30 @@ their tests in `doc/design_review.rst`.
 
 ## CI time
 
-`.ci/run` on a clean clone with 8 cores took 15.7 minutes of wall time and
-112.6 processor-minutes (6716 s user and 41 s system time from
-`/usr/bin/time -v bash .ci/run`, 2026-12-22, the run of the results table).
+`.ci/run` on a clean clone with 8 cores took 9.1 minutes of wall time and
+66.8 processor-minutes (3983.7 s user and 24.2 s system time from
+`/usr/bin/time -v bash .ci/run`, 2026-12-23, the run of the results table).
 The table gives each bench's runs and their summed time in that run, from
 the file times of the run folders (`python3 scripts/bench_times.py
 build/signoff/ketfe/spec`). Each run is one ngspice thread, so its span is
-close to its processor time. The clean-clone run before it, of the same
-benches and netlists with only documents changed since, took 14.3 minutes
-and 96.7 processor-minutes, with the trim bench at 51.8, so the times below
-vary by about a sixth from run to run on this machine.
+close to its processor time. Times of the same benches varied by about a
+sixth between clean-clone runs on this machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 12 | 63.6 |
-| inject | 16 | 17.9 |
-| burst | 4 | 12.7 |
-| pulse | 8 | 8.1 |
-| walk | 8 | 3.9 |
-| loop | 12 | 2.9 |
-| noise | 4 | 0.5 |
+| trim | 12 | 45.9 |
+| inject | 16 | 9.0 |
+| burst | 4 | 4.4 |
+| loop | 12 | 2.0 |
+| pulse | 8 | 1.7 |
+| walk | 8 | 0.7 |
+| noise | 4 | 0.4 |
 | power | 1 | 0.1 |
 | injector_switch fault (inject, nominal runs) | 4 | under 1 |
 | preamp, booster and disc_pair configurations | | about 1 |
 
-Against the shares of the 150 processor-minutes, the trim bench takes 63.6
-of its 60 and the other transistor benches 46.1 of their 30, while the drawn
-blocks take about 1 of 15 and the fault under 1 of 10. The model bench and
-the flow, with 35 minutes left for them, are not built yet.
+Against the shares of the 150 processor-minutes, the trim bench takes 45.9
+of its 60 and the other transistor benches 18.3 of their 30, the drawn
+blocks about 1 of 15 and the fault under 1 of 10. The 2.7 minutes outside
+the benches of the channel hold those two, the build and the unit tests. The model bench
+and the flow, with 35 minutes left for them, are not built yet.
