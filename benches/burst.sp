@@ -30,24 +30,11 @@ xvth xdut.sha vth 0 bench_threshold thold=3.8u
 
 * STEP PACING
 * The held peak depends on the time step across the calibration pulse (at tt
-* 0.5 mV lower at 0.5 ns than at 1 ns). Four 10 fF capacitors, driven by sines
-* an eighth of a period apart, hold the step near 1 ns through their own
-* truncation error for 71 ns from just before each calibration injection.
-* The rest of the run steps at up to 50 ns.
-.param pace_freq=28Meg
-.subckt bench_pacer start=0 cycles=2 phase=0
-von drive 0 sin(0 0.5 {pace_freq} {start} 0 {phase})
-voff drive pace sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 {phase})
-cpace pace 0 10f
-.ends bench_pacer
-xpace0 bench_pacer start=2.16u phase=0
-xpace1 bench_pacer start=2.16u phase=45
-xpace2 bench_pacer start=2.16u phase=90
-xpace3 bench_pacer start=2.16u phase=135
-xpace4 bench_pacer start=3.585u phase=0
-xpace5 bench_pacer start=3.585u phase=45
-xpace6 bench_pacer start=3.585u phase=90
-xpace7 bench_pacer start=3.585u phase=135
+* 0.5 mV lower at 0.5 ns than at 1 ns). The step is held near 1 ns for 71 ns
+* from just before each calibration injection, and the rest of the run steps
+* at up to 50 ns.
+xpace0 bench_pacer freq=28Meg start=2.16u cycles=2
+xpace1 bench_pacer freq=28Meg start=3.585u cycles=2
 
 * OUTPUT EDGES
 * d_cosim runs Icarus only once a step is accepted. An output more than 1 ns

@@ -69,3 +69,24 @@ r7 INJ7 VSSD 1k
 rs STROBE VSSD 1k
 rt TEST_EN VSSD 1k
 .ends bench_idle
+
+* STEP PACER
+* Four 10 fF capacitors, driven by sines an eighth of a period apart, hold
+* the time step near a fixed fraction of the sine period through their own
+* truncation error, for the given cycles from start. A PWL comb cannot do
+* this, because ngspice cuts the step to a tenth of the gap after every
+* breakpoint.
+.subckt bench_pacer freq=100Meg start=0 cycles=8
+von0 drive0 0 sin(0 0.5 {freq} {start} 0 0)
+voff0 drive0 pace0 sin(0 0.5 {freq} {start + cycles / freq} 0 0)
+cpace0 pace0 0 10f
+von1 drive1 0 sin(0 0.5 {freq} {start} 0 45)
+voff1 drive1 pace1 sin(0 0.5 {freq} {start + cycles / freq} 0 45)
+cpace1 pace1 0 10f
+von2 drive2 0 sin(0 0.5 {freq} {start} 0 90)
+voff2 drive2 pace2 sin(0 0.5 {freq} {start + cycles / freq} 0 90)
+cpace2 pace2 0 10f
+von3 drive3 0 sin(0 0.5 {freq} {start} 0 135)
+voff3 drive3 pace3 sin(0 0.5 {freq} {start + cycles / freq} 0 135)
+cpace3 pace3 0 10f
+.ends bench_pacer

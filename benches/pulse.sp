@@ -35,33 +35,17 @@ isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0
 + 6u 0 6.0002u {2*i1fc} 6.0018u {2*i1fc} 6.002u 0)
 
 * STEP PACING
-* Four 10 fF capacitors, driven by sines an eighth of a period apart, hold
-* the step near 0.39 ns through their own truncation error for 57 ns from
-* each measured pulse, and for 157 ns from the 10 fC pulse at 3 us so that
-* the 2 fC hit at 3.1 us is covered. The rest of the run steps at up to
-* 50 ns. Only the tail of the 10 fC pulse at 5 us matters, so it is not paced.
-.param pace_freq=140Meg
-.subckt bench_pacer start=0 cycles=8
-von0 drive0 0 sin(0 0.5 {pace_freq} {start} 0 0)
-voff0 drive0 pace0 sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 0)
-cpace0 pace0 0 10f
-von1 drive1 0 sin(0 0.5 {pace_freq} {start} 0 45)
-voff1 drive1 pace1 sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 45)
-cpace1 pace1 0 10f
-von2 drive2 0 sin(0 0.5 {pace_freq} {start} 0 90)
-voff2 drive2 pace2 sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 90)
-cpace2 pace2 0 10f
-von3 drive3 0 sin(0 0.5 {pace_freq} {start} 0 135)
-voff3 drive3 pace3 sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 135)
-cpace3 pace3 0 10f
-.ends bench_pacer
-xpace1 bench_pacer start=300n
-xpace2 bench_pacer start=0.9u
-xpace3 bench_pacer start=1.5u
-xpace4 bench_pacer start=2.0u
-xpace5 bench_pacer start=2.5u
-xpace6 bench_pacer start=3u cycles=22
-xpace7 bench_pacer start=6u
+* The step is held near 0.39 ns for 57 ns from each measured pulse, and for
+* 157 ns from the 10 fC pulse at 3 us so that the 2 fC hit at 3.1 us is
+* covered. The rest of the run steps at up to 50 ns. Only the tail of the
+* 10 fC pulse at 5 us matters, so it is not paced.
+xpace1 bench_pacer freq=140Meg start=300n cycles=8
+xpace2 bench_pacer freq=140Meg start=0.9u cycles=8
+xpace3 bench_pacer freq=140Meg start=1.5u cycles=8
+xpace4 bench_pacer freq=140Meg start=2.0u cycles=8
+xpace5 bench_pacer freq=140Meg start=2.5u cycles=8
+xpace6 bench_pacer freq=140Meg start=3u cycles=22
+xpace7 bench_pacer freq=140Meg start=6u cycles=8
 
 * A missing edge leaves its time at zero, so its flag reads 0.
 .control

@@ -26,29 +26,13 @@ isig in 0 pwl(0 0 300n 0 300.2n {i1fc} 301.8n {i1fc} 302n 0
 + 3u 0 3.0002u {10*i1fc} 3.0018u {10*i1fc} 3.002u 0)
 
 * STEP PACING
-* Four 10 fF capacitors, driven by sines an eighth of a period apart, hold
-* the step near 0.48 ns through their own truncation error for 54 ns from
-* each pulse. The rest of the run steps at up to 50 ns. The held threshold
-* falls as the step shrinks (0.09% lower at 0.39 ns than at a fixed 0.5 ns
-* step), so the pace is kept close to 0.5 ns.
-.param pace_freq=112Meg
-.subckt bench_pacer start=0 cycles=6
-von0 drive0 0 sin(0 0.5 {pace_freq} {start} 0 0)
-voff0 drive0 pace0 sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 0)
-cpace0 pace0 0 10f
-von1 drive1 0 sin(0 0.5 {pace_freq} {start} 0 45)
-voff1 drive1 pace1 sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 45)
-cpace1 pace1 0 10f
-von2 drive2 0 sin(0 0.5 {pace_freq} {start} 0 90)
-voff2 drive2 pace2 sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 90)
-cpace2 pace2 0 10f
-von3 drive3 0 sin(0 0.5 {pace_freq} {start} 0 135)
-voff3 drive3 pace3 sin(0 0.5 {pace_freq} {start + cycles / pace_freq} 0 135)
-cpace3 pace3 0 10f
-.ends bench_pacer
-xpace1 bench_pacer start=300n
-xpace2 bench_pacer start=2u
-xpace3 bench_pacer start=3u
+* The step is held near 0.48 ns for 54 ns from each pulse, and the rest of
+* the run steps at up to 50 ns. The held threshold falls as the step shrinks
+* (0.09% lower at 0.39 ns than at a fixed 0.5 ns step), so the pace stays
+* close to 0.5 ns.
+xpace1 bench_pacer freq=112Meg start=300n cycles=6
+xpace2 bench_pacer freq=112Meg start=2u cycles=6
+xpace3 bench_pacer freq=112Meg start=3u cycles=6
 
 .control
 set num_threads=1
