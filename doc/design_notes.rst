@@ -673,7 +673,10 @@ Extracted core
 - The clean-clone CI run of 2026-12-23 (commit cde49af), after the shaper
   change of Gain over the passives and the bench cost changes of Benches and
   sequencer, met every built row at the four corners in 9.1 minutes of wall
-  time and 66.8 processor-minutes, with 45.9 in the trim bench:
+  time and 66.8 processor-minutes, with 45.9 in the trim bench. A second
+  clean-clone run, of 874cf90 with the step pacer moved into the bench
+  fixture, gave the same figures in 10.2 minutes and 75.2 processor-minutes,
+  with 50.8 in the trim bench:
 
   =======  ============  ============  ===========  =========  =========  =======  ===============
   Corner   Gain (mV/fC)  Peaking (ns)  lin_dev (%)  Walk (ns)  pm_shaper  ENC (e)  thr_disp (fC)

@@ -121,30 +121,32 @@ their tests in `doc/design_review.rst`.
 
 ## CI time
 
-`.ci/run` on a clean clone with 8 cores took 9.1 minutes of wall time and
-66.8 processor-minutes (3983.7 s user and 24.2 s system time from
-`/usr/bin/time -v bash .ci/run`, 2026-12-23, the run of the results table).
-The table gives each bench's runs and their summed time in that run, from
-the file times of the run folders (`python3 scripts/bench_times.py
-build/signoff/ketfe/spec`). Each run is one ngspice thread, so its span is
-close to its processor time. Times of the same benches varied by about a
-sixth between clean-clone runs on this machine.
+`.ci/run` on a clean clone with 8 cores took 10.2 minutes of wall time and
+75.2 processor-minutes (4483.3 s user and 26.0 s system time from
+`/usr/bin/time -v bash .ci/run`, 2026-12-23, commit 874cf90, the run of the
+results table). The table gives each bench's runs and their summed time in
+that run, from the file times of the run folders (`python3
+scripts/bench_times.py build/signoff/ketfe/spec`). Each run is one ngspice
+thread, so its span is close to its processor time. The clean-clone run of
+cde49af an hour before, with the same circuits and benches and the same
+figures, took 9.1 minutes and 66.8 processor-minutes (trim 45.9), so the times
+vary by about an eighth between runs on this machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 12 | 45.9 |
-| inject | 16 | 9.0 |
-| burst | 4 | 4.4 |
-| loop | 12 | 2.0 |
-| pulse | 8 | 1.7 |
-| walk | 8 | 0.7 |
-| noise | 4 | 0.4 |
-| power | 1 | 0.1 |
+| trim | 12 | 50.8 |
+| inject | 16 | 11.2 |
+| burst | 4 | 4.9 |
+| loop | 12 | 2.5 |
+| pulse | 8 | 1.9 |
+| walk | 8 | 0.9 |
+| noise | 4 | 0.3 |
+| power | 1 | 0.2 |
 | injector_switch fault (inject, nominal runs) | 4 | under 1 |
 | preamp, booster and disc_pair configurations | | about 1 |
 
-Against the shares of the 150 processor-minutes, the trim bench takes 45.9
-of its 60 and the other transistor benches 18.3 of their 30, the drawn
-blocks about 1 of 15 and the fault under 1 of 10. The 2.7 minutes outside
-the benches of the channel hold those two, the build and the unit tests. The model bench
-and the flow, with 35 minutes left for them, are not built yet.
+Against the shares of the 150 processor-minutes, the trim bench takes 50.8
+of its 60 and the other transistor benches 21.9 of their 30, the drawn
+blocks about 1 of 15 and the fault under 1 of 10. The 2.6 minutes outside
+the benches of the channel hold those two, the build and the unit tests. The
+model bench and the flow, with 35 minutes left for them, are not built yet.
