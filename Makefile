@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl layout layout-png channel test signoff configs unit crossings clean
+.PHONY: all build netlists rtl layout layout-png datasheet-plots channel test signoff configs unit crossings clean
 
 all: channel
 
@@ -70,6 +70,10 @@ build/reduced/%.spice: build/layout/%.gds build/netlist/%.spice scripts/reduce_e
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(foreach d,$(DRAWN),build/layout/$(d).gds doc/layout_$(d).png)
+
+# Datasheet plots from the run folders of the last `make test` (matplotlib)
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/ketfe/spec doc
 
 channel: build
 	signoff sim signoff/ketfe.toml pulse --corner tt

@@ -154,6 +154,12 @@ if $sample
 * full-scale injection calibrates that drop per volt of the open level, so
 * every carry of the sweep becomes a step in charge.
   let per_volt = charge[2] / (level[255] - level[0])
+  let code = 0
+  while code < 256
+    let code_charge = (level[code] - level[0]) * per_volt
+    echo "code $&code charge $&code_charge fC"
+    let code = code + 1
+  end
   let step = 0
   let worst = 0
   let code = 1

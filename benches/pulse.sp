@@ -132,5 +132,8 @@ let fired_1u = t_late gt 0
 echo "over_threshold_10fc_ns = $&over_10fc"
 echo "fired_100ns = $&fired_100"
 echo "fired_1us = $&fired_1u"
+
+* WAVEFORM FOR THE DATASHEET
+wrdata pulse_wave.txt v(xdut.sha)
 .endc
 .end
