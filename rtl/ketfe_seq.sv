@@ -9,8 +9,8 @@ module ketfe_seq (
   input  logic [7:0] code_stop,
   input  logic [7:0] code_step,
   input  logic [7:0] burst_len,      // strobes per code
-  input  logic [7:0] strobe_period,  // cycles per strobe
-  input  logic [7:0] strobe_low,     // cycles STROBE is low before each injection
+  input  logic [7:0] strobe_period,  // cycles from one injection to the next
+  input  logic [7:0] strobe_low,     // cycles STROBE is low before each injection, 0 acts as 1
   input  logic [3:0] latency,        // first counted crossing, 1 starts at the strobe edge
   input  logic [3:0] window,         // counted crossings, 1 is the timing mode
   input  logic       hit,            // discriminator output, asynchronous
@@ -55,14 +55,21 @@ module ketfe_seq (
   logic [7:0] strobes;     // strobes issued for this code
   logic [7:0] age;         // clock edges since the strobe edge
   logic       taken;       // one hit per strobe
+  logic [7:0] low_len;
   logic [7:0] high_len;
+  logic [8:0] high_span;
   logic [8:0] code_next;
   logic [4:0] window_end;
   logic       in_window;
 
+  // STROBE falls one edge after HIGH ends, so HIGH lasts one cycle less than
+  // STROBE stays high. The span is signed, because a period shorter than the
+  // low time must fall back to the floor rather than wrap.
+  assign low_len    = (strobe_low == 8'd0) ? 8'd1 : strobe_low;
   assign window_end = {1'b0, latency} + {1'b0, (window == 4'd0) ? 4'd1 : window};
-  assign high_len   = (strobe_period - strobe_low > {3'b000, window_end} + 8'd1)
-                    ? strobe_period - strobe_low : {3'b000, window_end} + 8'd1;
+  assign high_span  = {1'b0, strobe_period} - {1'b0, low_len} - 9'd1;
+  assign high_len   = (!high_span[8] && high_span[7:0] > {3'b000, window_end} + 8'd1)
+                    ? high_span[7:0] : {3'b000, window_end} + 8'd1;
   assign code_next  = {1'b0, inj_code} + {1'b0, code_step};
   assign in_window  = (age >= {4'd0, latency} + 8'd1) && (age <= {3'd0, window_end});
 
@@ -100,7 +107,7 @@ module ketfe_seq (
         LOW: begin
           strobe <= 1'b0;
           phase  <= phase + 8'd1;
-          if (phase >= strobe_low) begin
+          if (phase >= low_len) begin
             strobe  <= 1'b1;
             age     <= 8'd0;
             taken   <= 1'b0;

@@ -37,7 +37,7 @@ module ketfe_seq_cosim (
   ketfe_seq dut (
     .clk, .rst_n, .start,
     .code_start(code), .code_stop(code), .code_step(8'd1),
-    .burst_len(BURST), .strobe_period(8'd56), .strobe_low(8'd44),
+    .burst_len(BURST), .strobe_period(8'd57), .strobe_low(8'd44),
     .latency(4'd1), .window(4'd2),
     .hit, .count_ack,
     .inj_code, .strobe, .test_en, .count, .count_code, .count_valid, .busy
