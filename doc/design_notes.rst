@@ -593,6 +593,95 @@ Benches and sequencer
   shared machine).
 
 
+Test-mode logic
+---------------
+
+The prober reaches the sequencer through ``ketfe_test``, which joins the
+serial register port ``ketfe_spi`` to ``ketfe_seq``. The README gives the
+ports, the frame and the register table.
+
+- The port samples chip select, SCLK and MOSI through two-stage synchronisers
+  in the 40 MHz domain, so the logic has one clock besides the HIT latch. MOSI
+  passes as many stages as SCLK and is taken as it stood at the sampled edge.
+- A write takes effect when chip select rises after exactly 16 bits, so a
+  frame cut short or run long by the prober changes nothing.
+- Start and acknowledge are bits of CONTROL that act for one clock. The
+  sequencer sees start on its rising edge and the acknowledge as a level
+  that must fall again, which a one-clock pulse gives.
+- The sequencer reads its configuration throughout a scan, so the port
+  ignores configuration writes while busy is set.
+- MISO is driven low while the port is not selected, so no output of the top
+  is ever Z.
+
+The sequencer bench (``tests/seqbench/``) runs the top in Icarus with a
+behavioural channel. The channel takes the tt figures of the transistor
+channel from one include (``channel_tt.svh``): 83.0 mV/fC, 24.6 ns peaking,
+0.0943 fC ENC, 0.0359 fC a code and 10.1 ns of walk. A hit fires when the
+code's charge plus a Gaussian noise draw (fixed seed) exceeds the threshold
+charge. Its leading edge follows a CR-RC edge stretched so that the walk from
+1.25 to 10 fC at 1 fC is the measured one, plus a discriminator delay of
+2.5 ns, and it lasts while the CR-RC pulse stays above threshold. The disc
+bench gives no delay at tt, so 2.5 ns is taken from its 800 mV delays at the
+crossings. A bench setting delays the STROBE line, which places an 8 fC hit
+within 0.5 ns of any clock edge.
+
+The scoreboard reads every HIT pulse that the channel produced and predicts
+each count from the pulse times, the strobe edges and the programmed latency
+and window. A leading edge is assigned to the first clock edge after it, the
+sequencer sees it two edges later, and the latch is blind until the third
+edge. Edges during reset are lost. It also checks each strobe's code, its low
+time and period, the burst length, the code list, the handshake and that the
+injector code and TEST_EN change only while STROBE is high. Cases that expect
+all hits or none also hold the prediction to that number. The run fails if no
+counted hit was shorter than a clock period or fell between two clock edges.
+
+- The bench found STROBE's period one cycle longer than STROBE_PERIOD, because
+  STROBE falls on the first edge of the low phase, one edge after the high
+  phase ends. The high phase is now one cycle shorter. The burst harness
+  passes 57 in place of 56 to keep its schedule, and its outputs in Icarus
+  were the same at every edge with both versions for a hit pattern of our
+  own. ``signoff sim signoff/ketfe.toml burst --corner tt -j 1`` then gave
+  errors = 0 and threshold_mv 83.6 (40 s of processor time, 2026-12-23).
+- A STROBE_PERIOD below the low time plus the window wrapped in 8 bits:
+  4 cycles with STROBE_LOW 8 gave a period of 261 cycles, 10 with 44 gave 267.
+  The high time is now computed with a sign bit and falls back to its floor.
+- With STROBE_LOW at 0 the sequencer cleared and set STROBE on the same edge.
+  Icarus showed a zero-width pulse that the channel took as an injection, so
+  the counts looked right, while the flip-flop of a real chip stays high and
+  nothing is injected. The bench caught it from the low time, and 0 now acts
+  as 1.
+- The channel first rounded its hit times with ``$rtoi`` in picoseconds, which
+  overflows after 2.1 ms of simulated time, and it stopped firing. It rounds
+  with ``$floor`` now.
+
+Every pulse of the run was taken (1930 of 1930), so no case exercises the
+scoreboard's blind-time rule. The latch is blind for 75 to 100 ns after a
+leading edge, strobes are at least 100 ns apart, and the model's hit delays
+span 3.5 to 25.8 ns. A hit can therefore be lost only at the shortest period
+of 4 cycles (STROBE_LOW 1, LATENCY 0, WINDOW 1), and only when it comes
+earlier after its strobe than the hit before it. The run has 102 bursts and 2298 strobes, and 370 of the counted hits were shorter
+than a clock period, 19 of them between two clock edges.
+``signoff sim signoff/ketfe.toml seqbench -j 1`` gave failures = 0 in 5 s of
+processor time (2026-12-23).
+
+The reset test (``tests/seqreset/``) holds chip select high, SCLK, MOSI and
+HIT low and reset unknown until it is driven low at 1 ns. It samples the
+outputs of ``ketfe_test``, of ``ketfe_seq`` alone and of the port three times
+(in reset, one cycle after and 20 cycles after its release) and counts every
+bit that was X or Z at any of them. MISO counts twice, at the top and at the
+port. By hand in a scratch copy, with count_code left out of reset the test
+gave unknown_outputs = 8, and with MISO left out of reset 2. A latch that
+misses its reset clear is not seen, because the synchroniser behind it is
+reset and the latch drives no output.
+
+The logic fault (``window_open_early``) opens the counting window at the
+latency itself, without the crossing that the synchroniser adds. In a patched
+copy of the worktree ``signoff sim signoff/ketfe.toml seqbench`` gave
+failures = 1. Only the case with an 8 fC hit 0.5 ns before the window opens
+catches it, because no other case puts hits in the crossing before the
+window.
+
+
 Extracted core
 --------------
 

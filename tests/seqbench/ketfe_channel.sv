@@ -4,7 +4,7 @@
 module ketfe_channel #(
   parameter real    CLOCK_NS       = 25.0,
   parameter real    CLOCK_PHASE_NS = 12.5,   // time of the first rising clock edge
-  parameter integer SEED           = 20261223
+  parameter integer SEED           = 4242
 ) (
   input  logic       strobe,
   input  logic       test_en,

@@ -96,6 +96,85 @@ configuration.
 | VDDA, VSSA | supply | analog, 1.14 to 1.26 V |
 | VDDD, VSSD | supply | discriminator output stage and logic |
 
+## Test-mode registers
+
+The wafer prober drives the test mode through `ketfe_test` (`rtl/ketfe_test.sv`),
+the prober-facing top. It holds the serial register port `ketfe_spi` and the
+sequencer `ketfe_seq`, all clocked by the 40 MHz bunch-crossing clock.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 40 MHz bunch-crossing clock |
+| rst_n | in | asynchronous reset, active low |
+| spi_cs_n | in | chip select, active low |
+| spi_sclk | in | serial clock, at most 2 MHz |
+| spi_mosi | in | serial data to the chip |
+| spi_miso | out | serial data from the chip, low while not selected |
+| hit | in | HIT of the channel, asynchronous |
+| inj_code[7:0] | out | INJ0 to INJ7 of the channel |
+| strobe | out | STROBE of the channel, high at reset and between bursts |
+| test_en | out | TEST_EN of the channel, high during a scan |
+
+Each access is one frame of 16 bits while spi_cs_n is low, sent MSB first: a
+read flag (1 reads), a 7-bit address and 8 data bits. The port works in SPI
+mode 0. The prober changes MOSI while SCLK is low and samples MISO on the
+rising edge, where the chip samples MOSI. During the data bits of a read, MISO
+carries the register's value MSB first, taken one clock after the address is
+complete. The port samples all three inputs in the clock domain, so each SCLK
+phase must last at least 150 ns, and spi_cs_n must fall 150 ns before the
+first rising SCLK edge and rise at least 150 ns after the last falling one. A
+write takes effect when spi_cs_n rises after exactly 16 bits, and any other
+frame is dropped.
+
+| Address | Name | Width | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 2 | 0 | write | bit 0 starts a scan, bit 1 acknowledges the held count; each acts once and reads as 0 |
+| 0x01 | CODE_START | 8 | 0 | read, write | first injector code of a scan |
+| 0x02 | CODE_STOP | 8 | 255 | read, write | the scan ends at the last code that the step reaches without passing CODE_STOP |
+| 0x03 | CODE_STEP | 8 | 1 | read, write | code step, 0 scans CODE_START alone |
+| 0x04 | BURST_LEN | 8 | 100 | read, write | strobes per code, 0 acts as 1 |
+| 0x05 | STROBE_PERIOD | 8 | 56 | read, write | cycles from one rising STROBE edge to the next in a burst, at least STROBE_LOW + LATENCY + WINDOW + 2 |
+| 0x06 | STROBE_LOW | 8 | 44 | read, write | cycles STROBE is low before each injection, 0 acts as 1 |
+| 0x07 | LATENCY | 4 | 1 | read, write | first counted crossing, 1 being the crossing that begins at the STROBE edge |
+| 0x08 | WINDOW | 4 | 1 | read, write | counted crossings, 1 is the timing mode, 0 acts as 1 |
+| 0x09 | STATUS | 3 | 0 | read | bit 0 busy, bit 1 count_valid, bit 2 TEST_EN |
+| 0x0A | COUNT | 8 | 0 | read | strobes of the last burst with a hit in the window |
+| 0x0B | COUNT_CODE | 8 | 0 | read | code of the held count |
+| 0x0C | INJ_CODE | 8 | 0 | read | code on the injector |
+
+Other addresses read as 0. Writes to read-only and unused addresses are
+ignored, and so are writes to 0x01 to 0x08 while busy is set, because the
+sequencer reads its configuration throughout a scan. The reset values give
+1.1 us of low STROBE and a strobe every 1.4 us.
+
+Crossing n after a strobe is the clock period that ends n cycles after the
+rising STROBE edge. A hit belongs to the crossing in which its leading edge
+arrives, and it is counted when that crossing lies between LATENCY and
+LATENCY + WINDOW - 1. A strobe counts at most one hit. HIT sets a capture
+latch, so a pulse shorter than a clock period is counted too.
+
+A prober's scan goes as follows:
+
+1. Write CODE_START to WINDOW and read them back.
+2. Write 0x01 to CONTROL. The sequencer raises TEST_EN, sets CODE_START on
+   the injector and runs the first burst.
+3. Read STATUS until count_valid is set, then read COUNT and COUNT_CODE and
+   write 0x02 to CONTROL. STROBE stays high and no burst starts while a
+   count waits for its acknowledge.
+4. Repeat step 3 until busy reads 0. TEST_EN is then low.
+
+A reset stops a scan at once, with STROBE high, TEST_EN low and every
+register at its reset value. Note that STROBE rising at such a reset can
+inject one more charge.
+
+The sequencer bench (`tests/seqbench/`, command bench seqbench) drives scans
+through the port around a behavioural channel at tt and predicts every count
+from the channel's own HIT pulses. The reset test (`tests/seqreset/`, command
+bench seqreset) counts output bits left unknown by reset in Icarus. `signoff
+sim signoff/ketfe.toml seqbench` gave 0 failures and `signoff sim
+signoff/ketfe.toml seqreset` 0 unknown outputs on 2026-12-23, outside a CI
+run.
+
 ## Use
 
 The project needs `signoff`, the group's sign-off command, besides ngspice 45,
