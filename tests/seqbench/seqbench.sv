@@ -369,7 +369,6 @@ module seqbench;
   // expect_each >= 0 also holds every count to that value, from the case's
   // own reasoning rather than the scoreboard.
 
-  logic       hold_check = 1'b0;
   integer     ack_wait_cycles = 0;
   logic       poke_during_scan = 1'b0;
 
