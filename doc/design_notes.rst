@@ -775,3 +775,42 @@ Project plumbing
   writes the configuration and its reasons after the verdict. The check now
   reads the verdict word at the head of the line and wants one verdict for
   each configuration.
+
+Trim procedure
+--------------
+
+The wafer-level trim lives in ``ketfe/scurve.py`` and works on s-curves that
+a prober takes with the sequencer's hit counter. It has two steps.
+
+- ``fit_scurve`` fits an erf to the hit counts at each injected charge and
+  returns the 50% point, the noise (the erf's sigma, in the unit of the
+  charge), their standard errors and whether the curve rises or falls with
+  charge. A threshold scan gives a falling curve and is fitted the same way.
+  The fit minimises the binomial deviance with scipy's ``least_squares``,
+  which is the maximum-likelihood fit. Each point is weighted by its own
+  binomial spread, and points at zero and at full count still count. The
+  start is the 50% crossing of the curve's monotone envelope and half its 16
+  to 84% width.
+- ``pick_trim_codes`` takes each channel's 50% point at several trim codes,
+  interpolates linearly between them over codes 0 to 31 (the end segments
+  are extended to the ends of the range), and picks the code nearest the
+  target. The target defaults to the channels' mean 50% point at code 16.
+  The threshold may rise or fall with the code. A channel whose picked
+  threshold stays more than half its own step from the target is reported as
+  unreachable, which for a monotone trim happens only at code 0 or 31.
+
+Every malformed input raises ``ScanError``: arrays of the wrong shape,
+values that are not finite, hits below zero or above the trials, fewer than
+three points, repeated charges, a scan that never crosses 50% or has no point
+on its edge, codes that are not distinct whole numbers from 0 to 31, and a
+fit that does not converge or leaves the width unresolved (its error larger
+than the width itself).
+
+``tests/test_scurve.py`` fits curves of known answer (50% point 1.234 fC,
+sigma 0.0943 fC) from exact binomial expectations, which must come back to
+1e-5 fC and 1e-4 of sigma, and from fixed-seed binomial draws of 200 trials,
+which must land within four of their own standard errors. Over 40 draws the
+spread of both results matches the reported errors within a factor of 1.5,
+and a curve of twice the noise reads twice the sigma. The code picks are
+checked with channels in both orders, with thresholds rising and falling
+with the code, and with channels beyond either end of the range.
