@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -14,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl layout layout-png channel test signoff configs unit crossings clean
+.PHONY: all build netlists rtl layout layout-png channel flow test signoff configs unit crossings clean
 
 all: channel
 
@@ -76,6 +78,10 @@ channel: build
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Stock OpenROAD flow of the sequencer with OpenSTA at the slow and fast corners
+flow:
+	flow/run.sh
 
 # The pending list is printed whatever the verdict.
 signoff: build
