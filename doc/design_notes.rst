@@ -814,3 +814,79 @@ spread of both results matches the reported errors within a factor of 1.5,
 and a curve of twice the noise reads twice the sigma. The code picks are
 checked with channels in both orders, with thresholds rising and falling
 with the code, and with channels beyond either end of the range.
+
+Sequencer flow
+--------------
+
+``flow/run.sh`` (``make flow``, and the command bench ``flow`` of
+signoff/ketfe.toml) runs the stock OpenROAD-flow-scripts of the kit on
+ketfe_seq for ihp-sg13g2 at 40 MHz, with all its output under build/flow. It
+then times the routed netlist with OpenSTA and its OpenRCX parasitics, one
+corner's Liberty at a time, with a 5% derate (early 0.95, late 1.05). The top
+module and its Verilog files are the two variables at the head of
+``flow/config.mk``, and the port names ``clk`` and ``hit`` are the two at the
+head of ``flow/constraint.sdc``.
+
+These settings mattered:
+
+- CORNERS of slow (1.08 V, 125 C) and fast (1.32 V, -40 C) with their Liberty,
+  so that the repair sees both. The post-route hold slack at the fast corner
+  is 0.139 ns with a HOLD_SLACK_MARGIN of 0.15 ns, and 97 hold buffers go in
+  after the clock tree.
+- The repair after the clock tree is the project's own POST_CTS_TCL
+  (SKIP_CTS_REPAIR_TIMING), which sources the SDC again with the tree marked
+  as built, so the repair sees propagated latencies.
+- CTS_CLUSTER_SIZE of 8 for the Liberty fanout limit, and CTS_BUF_DISTANCE of
+  100 um.
+- Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and a global
+  routing layer adjustment of 0.3. FILL_CELLS holds no decap cell.
+- Inputs and outputs take 20% of the period against clk, inputs are driven by
+  sg13g2_buf_1 and outputs load 20 fF.
+
+HIT sets the asynchronous capture register, which has no clock in the SDC.
+The set from HIT and the recovery and removal of the register's clear
+against HIT are therefore not timed, and the synchroniser takes any
+metastability. In their place the clear, from sync2 or rst_n, must reach the
+register within half a period, and the register's output must reach sync1
+within a fifth of a period. The timing script counts the endpoints whose
+setup and hold checks are timed. It fails if any endpoint is left without a
+check except the capture register's own pins and the hold of sync1.
+
+We met these traps:
+
+- The platform reads the synthesis clock period from a line ``set
+  clk_period`` or from a literal ``-period``. With ``-period $period`` it
+  wrote 0, and ABC mapped against a 0 ps target without a warning. The SDC
+  now keeps the ``set clk_period`` line, and run.sh fails unless the period
+  that synthesis used is positive.
+- The tie cell of the capture register's constant D input is named after the
+  register (``capture$_DFF_PP0__1``), so a name pattern found two cells. The
+  SDC finds the register and sync1 through their CLK pins and stops unless
+  it finds exactly one of each.
+- OpenSTA's ``check_setup`` still lists sync1's D as unconstrained after the
+  max-delay from the capture register's clock pin, though ``report_checks``
+  times that path in the clk group. The script therefore counts timed
+  endpoints from each endpoint's own setup and hold slack.
+- The tree builder's three dummy loads are drivers with no load, so they are
+  endpoints without a check. They are counted apart as unloaded drivers.
+
+``signoff sim signoff/ketfe.toml flow -j 2`` at commit 1ae1baa on
+2026-12-23 gave the figures below. The run took 2 min 16 s and
+195 processor-seconds (user plus system, ``/usr/bin/time -v``) with
+NUM_CORES of 2. The die is 201.7 um square, with 12,381 um2 of cells (46% of
+the core). Detailed routing took 68 s of it. Two earlier runs of the same
+configuration gave the same figures.
+
+================  ============  ================================================
+Figure            Value         Worst path
+================  ============  ================================================
+route_violations  0
+setup_slow_ns     4.763         capture register to sync1, against its 5 ns bound
+hold_slow_ns      0.603         age[3] to age[4]
+setup_fast_ns     4.811         capture register to sync1
+hold_fast_ns      0.139         age[3] to age[4]
+================  ============  ================================================
+
+Of the 151 endpoints at each corner, all 151 have a timed setup check and 149
+a timed hold check. The worst register path without an exception has
+14.75 ns of setup slack at the slow corner (strobe_low to count_code).
