@@ -888,5 +888,5 @@ hold_fast_ns      0.139         age[3] to age[4]
 ================  ============  ================================================
 
 Of the 151 endpoints at each corner, all 151 have a timed setup check and 149
-a timed hold check. The worst register path without an exception has
-14.75 ns of setup slack at the slow corner (strobe_low to count_code).
+a timed hold check. The worst path without an exception, from the input
+strobe_low to count_code[6], has 14.75 ns of setup slack at the slow corner.
