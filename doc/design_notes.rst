@@ -979,3 +979,23 @@ hold_fast_ns      0.139         age[3] to age[4]
 Of the 151 endpoints at each corner, all 151 have a timed setup check and 149
 a timed hold check. The worst path without an exception, from the input
 strobe_low to count_code[6], has 14.75 ns of setup slack at the slow corner.
+
+The top then moved from ketfe_seq to the prober-facing ketfe_test, which adds
+the serial register port, so the configuration inputs of the sequencer now
+come from registers. ``signoff sim signoff/ketfe.toml flow -j 2`` on that top
+(the commit that made it the flow's top, 2026-12-23) took 3 min 41 s and
+334 processor-seconds:
+
+================  ============
+Figure            Value
+================  ============
+route_violations  0
+setup_slow_ns     4.744
+hold_slow_ns      0.578
+setup_fast_ns     4.808
+hold_fast_ns      0.124
+================  ============
+
+All 328 endpoints have a timed setup check at each corner and 326 a timed
+hold check. The core is 52,364 um2, with 18,480 um2 of cells after global
+placement.

@@ -1,6 +1,6 @@
 # TOP
-TOP := ketfe_seq
-TOP_VERILOG := rtl/ketfe_seq.sv
+TOP := ketfe_test
+TOP_VERILOG := rtl/ketfe_test.sv rtl/ketfe_spi.sv rtl/ketfe_seq.sv
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 ROOT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
