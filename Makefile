@@ -14,11 +14,20 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl layout layout-png channel test signoff configs unit crossings clean
+.PHONY: all build netlists rtl layout model layout-png channel test signoff configs unit crossings clean
 
 all: channel
 
-build: netlists rtl layout
+build: netlists rtl layout model
+
+# MODEL
+# OpenVAF compiles the channel model for the [spice] osdi key of the
+# configuration and for the model's own records.
+model: build/model/ketfe.osdi
+
+build/model/ketfe.osdi: model/ketfe.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/ketfe.log 2>&1 || { cat build/model/ketfe.log; rm -f $@; exit 1; }
 
 netlists: $(NETLISTS)
 
