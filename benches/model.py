@@ -81,8 +81,9 @@ def run(folder, name, text):
                                 timeout=900)
     with open(log) as handle:
         output = handle.read()
+    # A warning of a singular matrix while gmin stepping is not a failure.
     bad = [line for line in output.splitlines()
-           if any(word in line for word in ("rror", "failed", "Timestep too small", "aborted", "Warning: singular"))]
+           if any(word in line for word in ("rror", "failed!", "Timestep too small", "aborted", "no such vector"))]
     if result.returncode != 0 or bad:
         raise BenchError(f"ngspice run {name} failed ({bad[:2]}), see {log}")
     if "Transient op started" in output:
@@ -365,7 +366,7 @@ def parameters(env, blocks, noise_fit, clip, disc):
         "preamp_ped": rest["pre"] - preamp["gain"] * ileak,
         "booster_gain": booster["gain"],
         "booster_tau": booster["tau"],
-        "booster_ped": rest["boo"] + booster["gain"] * preamp["gain"] * ileak,
+        "booster_ped": rest["boo"] - booster["gain"] * preamp["gain"] * ileak,
         "shaper_dc_tau": shaper["tau_block"],
         "baseline_share": shaper["share"],
         "baseline_tau": shaper["tau_follow"],
