@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl layout model layout-png channel test signoff configs unit crossings clean
+.PHONY: all build netlists rtl layout model model-cards response scurves layout-png channel test signoff configs unit crossings clean
 
 all: channel
 
@@ -28,6 +28,22 @@ model: build/model/ketfe.osdi
 build/model/ketfe.osdi: model/ketfe.va
 	@mkdir -p build/model
 	openvaf $< -o $@ >build/model/ketfe.log 2>&1 || { cat build/model/ketfe.log; rm -f $@; exit 1; }
+
+# Records of the model, outside CI. The model bench at each corner gives the
+# model card from its block simulations, then the model alone runs the sweep.
+# signoff empties the bench's run folder at every run, so each card is copied.
+MODEL_CORNERS ?= tt ss_hot ss_cold ff_cold
+MODEL_RUNS := build/signoff/ketfe.sim.model/spec/model
+
+model-cards: build
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/ketfe.toml model --corner $$corner -j 1 >build/model/bench_$$corner.log 2>&1; \
+	  grep -q '^row model_peak, met' build/model/bench_$$corner.log || { cat build/model/bench_$$corner.log; exit 1; }; \
+	  cp $(MODEL_RUNS)/$${corner}_cdet_5p/model_card.spice build/model/card_$$corner.spice || exit 1; \
+	done
+
+response: model-cards
+	$(PYTHON) scripts/model_response.py $(foreach c,$(MODEL_CORNERS),--card $(c) build/model/card_$(c).spice)
 
 netlists: $(NETLISTS)
 
