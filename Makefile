@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -14,7 +16,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
-.PHONY: all build netlists rtl layout model model-cards response scurves layout-png channel test signoff configs unit crossings clean
+.PHONY: all build netlists rtl layout model model-cards response scurves layout-png datasheet-plots channel flow test
+.PHONY: signoff configs unit crossings clean
 
 all: channel
 
@@ -96,11 +99,19 @@ build/reduced/%.spice: build/layout/%.gds build/netlist/%.spice scripts/reduce_e
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(foreach d,$(DRAWN),build/layout/$(d).gds doc/layout_$(d).png)
 
+# Datasheet plots from the run folders of the last `make test` (matplotlib)
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/ketfe/spec doc
+
 channel: build
 	signoff sim signoff/ketfe.toml pulse --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Stock OpenROAD flow of the sequencer with OpenSTA at the slow and fast corners
+flow:
+	flow/run.sh
 
 # The pending list is printed whatever the verdict.
 signoff: build
