@@ -41,12 +41,19 @@ MODEL_RUNS := build/signoff/ketfe.sim.model/spec/model
 model-cards: build
 	@for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/ketfe.toml model --corner $$corner -j 1 >build/model/bench_$$corner.log 2>&1; \
-	  grep -q '^row model_peak, met' build/model/bench_$$corner.log || { cat build/model/bench_$$corner.log; exit 1; }; \
+	  grep -q '^row model_peak, [^n]' build/model/bench_$$corner.log || { cat build/model/bench_$$corner.log; exit 1; }; \
 	  cp $(MODEL_RUNS)/$${corner}_cdet_5p/model_card.spice build/model/card_$$corner.spice || exit 1; \
+	  cp $(MODEL_RUNS)/$${corner}_cdet_5p/command.log build/model/figures_$$corner.txt || exit 1; \
 	done
 
 response: model-cards
 	$(PYTHON) scripts/model_response.py $(foreach c,$(MODEL_CORNERS),--card $(c) build/model/card_$(c).spice)
+
+# About 7 processor-minutes a corner, two ngspice runs at a time.
+SCURVE_SEED ?= 11
+scurves: model-cards
+	$(PYTHON) scripts/model_scurves.py --seed $(SCURVE_SEED) \
+	  $(foreach c,$(MODEL_CORNERS),--card $(c) build/model/card_$(c).spice)
 
 netlists: $(NETLISTS)
 

@@ -979,3 +979,176 @@ hold_fast_ns      0.139         age[3] to age[4]
 Of the 151 endpoints at each corner, all 151 have a timed setup check and 149
 a timed hold check. The worst path without an exception, from the input
 strobe_low to count_code[6], has 14.75 ns of setup slack at the slow corner.
+
+Channel model
+-------------
+
+``model/ketfe.va`` is a behavioural model of the channel in Verilog-A, built
+from ddt on internal nodes with no event, Laplace, cross, timer, transition,
+idtmod or absdelay operator. ``make build`` compiles it with OpenVAF into
+``build/model/ketfe.osdi``, which the ``osdi`` key of ``[spice]`` in
+``signoff/ketfe.toml`` loads. Its ports are IN, SHA, VTH and HIT, so a bench
+drives it with the fixture's sensor (a current out of IN beside the strip
+capacitance) and reads the shaper output and the hit bit.
+
+The model holds IN at its rest level ``vin0`` and takes the whole sensor
+current i out of it, so the strip capacitance carries no signal. With s the
+Laplace variable, each block reads as follows (pedestals subtracted):
+
+- preamplifier: (1 + s/(q w0) + s^2/w0^2) v_pre = Rf i, with w0 = 2 pi f0;
+- booster: (1 + s tau_b) v_boo = G_b v_pre;
+- shaper DC block: v_a = s tau_dc/(1 + s tau_dc) v_boo;
+- baseline: VBL follows the share k of v_a below its corner,
+  v_bl = k/(1 + s tau_bl) v_a;
+- gain stage: its closed loop is a pole pair, v_g = (v_a - v_bl)/(1 + s/(q_s w_s)
+  + s^2/w_s^2), and its swing x = G_s v_g is clipped by the feedback pair as
+  x/(1 + (x/V_clip)^n)^(1/n) for x > 0 (the undershoot stays linear);
+- integration: (1 + s tau_s) v_sha = the clipped swing;
+- discriminator: (1 + s tau_d) d = (1 + tanh(A (V_SHA - V_TH - V_off - V_ch
+  - (code - 16) LSB)))/2 and HIT = VDDD d;
+- noise: a parallel current of density par^2 + 2 q I_leak at IN (I_leak is
+  the model's own DC input current, so the leakage's shot noise comes with
+  it), and a series voltage (density en^2 + kf/f) in the hold of IN, which
+  drives the strip capacitance as it does at a real input.
+
+Each parameter comes from a block simulation of the transistor channel at
+the same corner in the model bench (``benches/model.py``), never from the
+channel's pulse:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Parameters
+     - Source
+   * - rf, preamp_f0, preamp_q
+     - V(PRE)/I(IN) in an AC run of the channel, so the booster is the
+       preamplifier's load
+   * - booster_gain, booster_tau
+     - V(BOO)/V(PRE) in the same run, the shaper as load
+   * - shaper_gain, shaper_dc_tau, baseline_share, baseline_tau,
+       shaper_loop_f0, shaper_loop_q, shaper_tau
+     - V(SHA)/V(BOO) in the same run, the discriminator as load
+   * - vin0, preamp_ped, booster_ped, shaper_ped
+     - operating point of the same run
+   * - shaper_clip, shaper_knee
+     - transient of the booster, shaper and discriminator, driven with the
+       preamplifier's pulse for 0.5 to 10 fC; the gain stage's swing at OD
+       against that at A
+   * - disc_offset, trim_lsb
+     - DC sweeps of the discriminator at codes 16, 0 and 31
+   * - disc_tau
+     - the discriminator's delay at 800 mV of overdrive, over ln 2
+   * - noise_par, noise_en, noise_kf
+     - .noise of the channel at 100 nA with its shot noise, as the noise
+       bench; the input-referred spectrum is fitted, each point weighed by
+       its share of the output noise
+
+Each transfer is fitted over the band where it stays above a tenth (the
+shaper a twentieth) of its gain, on the logarithm of the complex ratio. VTH
+sits one nominal 1 fC step (85 mV) above the shaper pedestal in the AC run,
+because the discriminator pair loads the shaper by its state. disc_gain
+(2000 per volt) and channel_offset are set, not extracted. The bench then
+runs the model and the whole transistor channel (as the pulse bench, 1 fC to
+set VTH and 2 fC 1.2 us later) and prints peak_err_pct and lin_err_pct with
+every parameter above, so that a slip in a block moves its own parameter
+beside the model's figure. ``ketfe/model.py`` holds the fits and the pulse
+measurements, with tests in ``tests/test_model.py``.
+
+The figures below come from ``signoff sim signoff/ketfe.toml model --corner
+C -j 1``, one corner at a time, on 2026-12-23, with the preamplifier,
+booster and discriminator pair extracted. The 2 fC peaks and peaking times
+are transistors, then model. The time is user plus system time of
+``/usr/bin/time`` around each command.
+
+==================  ==============  ==============  ==============  ==============
+Figure              tt              ss_hot          ss_cold         ff_cold
+==================  ==============  ==============  ==============  ==============
+peak_err_pct        0.072           0.189           1.426           0.511
+lin_err_pct         0.68            0.31            0.14            0.85
+2 fC peak (mV)      163.38, 163.49  142.58, 142.85  186.99, 189.65  181.53, 180.60
+Peaking (ns)        24.59, 23.81    28.80, 27.90    28.30, 27.43    20.37, 19.68
+Rf (kOhm)           107.7           117.3           153.3           92.2
+f0 (MHz), q         30.8, 0.70      25.6, 0.66      28.9, 0.57      38.5, 0.78
+Booster, tau (ns)   -7.28, 12.0     -7.19, 14.6     -7.39, 13.7     -7.37, 9.8
+Shaper, tau (ns)    -2.88, 6.24     -2.88, 7.08     -2.89, 6.56     -2.87, 5.50
+Loop f0 (MHz), q    52.0, 0.85      46.1, 0.85      49.1, 0.65      60.4, 0.89
+Baseline share      0.21            0.22            0.17            0.22
+DC block (us)       1.44            1.73            2.17            1.12
+Clip (mV), knee     564, 7.2        531, 7.5        578, 12.8       585, 8.2
+disc_offset (mV)    -1.05           -0.85           -0.35           -1.05
+Trim LSB (mV)       2.32            2.66            1.87            1.98
+Disc delay (ns)     2.54            2.88            2.86            2.24
+ENC (e)             588.7, 581.5    665.9, 658.4    469.6, 465.0    519.7, 512.7
+Processor time (s)  31.1            28.1            32.2            29.8
+==================  ==============  ==============  ==============  ==============
+
+model_peak holds at every corner with the largest error at ss_cold, where
+the transistors' amplitude curve already expands by 0.5% at 2 fC. The ENC
+is the transistors' (as the noise bench) and then the model's from its own
+.noise, at 100 nA. The model peaks 0.7 to 0.9 ns before the transistors at
+every corner; the booster's one-pole fit leaves the largest residual of the
+transfers (10 to 12% rms), and we have not tried a second booster pole.
+
+Some things the model does not reproduce:
+
+- f0 and q belong to the strip capacitance of the run that extracted them,
+  and the series noise is referred to the strip alone (en is scaled by the
+  total input capacitance over the strip's), so the model holds at 5 pF. The
+  bench takes cdet from its row and would extract at another strip.
+- The clip only compresses. The transistors' gain stage expands before it
+  clips, by 2.6% at 4 fC at ss_cold (the bench prints both swings), so the
+  model's lin_err_pct reads below the pulse bench's lin_dev_pct.
+- The discriminator has no hysteresis, and its delay at 19 mV of overdrive
+  is not fitted (the transistors' is printed as disc_delay_19mv_ns).
+- The fitted flicker term is zero at every corner.
+
+Failures we met while building it:
+
+- First structure, the shaper as a DC block, one pole and a gain, as the
+  plan describes it. The AC ratio V(SHA)/V(BOO) at tt rises from 2.18 at
+  0.4 MHz to 2.66 at 6 MHz and lags 81 degrees at 25 MHz where its magnitude
+  has fallen by only 18%, which no DC block with one pole can do, and the fit
+  stopped. Two parts of the shaper cause it. The bias resistor RB ties node
+  A to VBL, whose divider and CV let VBL follow part of the input below a
+  few megahertz, and the gain stage amplifies A against VBL; a share of 0.21
+  with 56 ns fits, near the 0.16 and 56 ns that RB, the divider and CV give
+  at typical sheet resistance.
+  The gain stage's own loop, with 58 degrees of margin, adds a pole pair
+  near 52 MHz. A fit of the DC block, the baseline share and one pole still
+  left 49% rms error; with the pole pair it is 2%, and the 2 fC peak agrees
+  within 0.07% at tt.
+- The model's ENC read 303 e against 588.7 e at tt. ngspice's .noise lost
+  every noise source on an internal node of the model that reached the
+  circuit through ddt whenever the model had a second noise source (a
+  two-source test module showed it). The series noise is now a noise voltage
+  in the hold of IN, which reaches the circuit only through the strip
+  capacitance outside the model, and the ENC is 581.5 e.
+- At ss_hot the operating point of the AC run warns of a singular matrix on
+  internal booster nets before gmin stepping converges. The bench failed on
+  the warning at first; it now fails on errors, failed measures and a
+  transient operating point only.
+
+Records
+~~~~~~~
+
+``make response`` runs the model bench at each corner of ``MODEL_CORNERS``
+(default all four) for its model card, then ``scripts/model_response.py``
+sweeps the model from 0.25 to 10 fC in 0.25 fC steps at 5 pF. It writes
+``build/response/response_CORNER.txt`` and ``doc/model_response.png``
+(numpy and zlib only, no plotting package). The run of 2026-12-23 took
+2.4 minutes (2 min 21 s user time), nearly all of it the four model bench
+runs:
+
+=======  ============  ==========  ==============  ===================
+Corner   1 fC (mV/fC)  10 fC (mV)  Peaking (ns)    Linear within 5% to
+=======  ============  ==========  ==============  ===================
+tt       81.75         526.4       23.81 to 27.35  5.25 fC
+ss_hot   71.43         495.0       27.90 to 31.70  6 fC
+ss_cold  94.83         563.2       27.43 to 34.37  5.5 fC
+ff_cold  90.30         544.3       19.68 to 22.80  5 fC
+=======  ============  ==========  ==============  ===================
+
+.. image:: model_response.png
+
+Peaking grows from about 4 fC, where the clip begins to flatten the top.

@@ -208,7 +208,7 @@ finding, how the design answers it and the bench or run that shows it.
      - lets the agreement row pass on nothing
      - The model takes its parameters from block simulations only and is
        compared with the whole transistor channel.
-     - model bench and model fault, not built yet
+     - model bench at every corner; the model fault is not built yet
    * - R19
      - A linear range to 6 fC cannot fit at ss_cold, where the pedestal is
        0.57 V and the gain 104 mV/fC on a 1.14 V supply.

@@ -107,7 +107,9 @@ class Panel:
                                (self.left, self.top, self.left, bottom), (right, self.top, right, bottom)):
             canvas.line(x0, y0, x1, y1, BLACK)
         canvas.text(self.left + self.width // 2 - len(xlabel) * 6, bottom + 26, xlabel)
-        canvas.text(self.left - 66, self.top + self.height // 2 + len(ylabel) * 6, ylabel, vertical=True)
+        widest = max((len(label(tick)) for tick in yticks), default=0)
+        canvas.text(self.left - widest * 12 - 30, self.top + self.height // 2 + len(ylabel) * 6, ylabel,
+                    vertical=True)
         if title:
             canvas.text(self.left, self.top - 22, title)
 

@@ -188,6 +188,8 @@ make            # netlists, sequencer, and the pulse bench at the typical corner
 make layout     # GDS of the drawn blocks in build/layout/, their extracted netlists in build/reduced/
 make test       # everything from source, unit tests, signoff run on each configuration
 make crossings  # each block's short benches at the crossing corners, outside CI
+make response   # the channel model's amplitude and peaking from 0 to 10 fC, outside CI
+make scurves    # s-curves of the channel model with seeded noise, outside CI
 ```
 
 `make` prints the gain, the peaking time and whether a 2 fC pulse fired at
@@ -195,7 +197,11 @@ tt. `signoff sim signoff/ketfe.toml BENCH --corner tt` runs one bench while
 designing. `make layout-png` redraws the block pictures in `doc/`. The
 results of `make crossings` are in `doc/design_notes.rst` (Crossings), where
 every locked row is met, and `benches/crossings.toml` keeps the cases mended
-at ss_hot_bcs as rows of its own. Design decisions
+at ss_hot_bcs as rows of its own. The Verilog-A
+model of the channel (`model/ketfe.va`) takes its parameters from block
+simulations in the model bench, and `make response` and `make scurves` run
+it at the corners of `MODEL_CORNERS`; their results are in
+`doc/design_notes.rst` (Channel model). Design decisions
 and failures are in `doc/design_notes.rst`, and the review findings with
 their tests in `doc/design_review.rst`.
 
