@@ -1152,3 +1152,66 @@ ff_cold  90.30         544.3       19.68 to 22.80  5 fC
 .. image:: model_response.png
 
 Peaking grows from about 4 fC, where the clip begins to flatten the top.
+
+``make scurves`` runs the model bench at each corner of ``MODEL_CORNERS`` and
+then ``scripts/model_scurves.py``, which scans one model channel at trim
+codes 0, 16 and 31 with 13 charges a code over plus or minus 3.5 times the
+model's ENC, 100 pulses each at 1 us spacing, with 5 pF, 100 nA and a
+channel offset of 10 mV. VTH puts the mid-code trip of a channel without
+offset at 1 fC. The noise is seeded (``SCURVE_SEED``, default 11): a
+trrandom current at IN of density par^2 + 2 q I_leak and a trrandom series
+voltage behind the strip capacitance, both from the model card's .noise fit
+and held for 1 ns. A bench latch counts hits, and ``ketfe.scurve`` fits each
+curve and picks the code for 1 fC. The pulse train lowers the baseline
+through the DC block, so each charge is restated as the single pulse of the
+same height (about 4% less), from a run of the same train without noise.
+
+The run of 2026-12-23 at the four corners took 19.6 minutes of wall time and
+30.3 processor-minutes, two ngspice runs at a time, and gave the table below
+(data in ``build/scurves``, the tt curves in ``doc/model_scurves.png``). A
+second run at tt repeated every count. ENC is the model's from .noise, the
+transient baseline is the rms of a noise-only channel over the same run in
+electrons, and each s-curve noise is given with its standard error and its
+difference from the ENC.
+
+=======  =======  ============  =================  ==================  =================
+Corner   ENC (e)  Baseline (e)  Code 0 (e)         Code 16 (e)         Code 31 (e)
+=======  =======  ============  =================  ==================  =================
+tt       581.5    574.5         586 +- 31 (+0.8%)  616 +- 32 (+5.9%)   592 +- 32 (+1.8%)
+ss_hot   658.4    650.5         667 +- 35 (+1.3%)  668 +- 36 (+1.5%)   638 +- 36 (-3.0%)
+ss_cold  465.0    459.8         459 +- 24 (-1.3%)  461 +- 25 (-0.9%)   471 +- 25 (+1.3%)
+ff_cold  512.7    506.3         495 +- 27 (-3.5%)  573 +- 28 (+11.7%)  540 +- 29 (+5.3%)
+=======  =======  ============  =================  ==================  =================
+
+Eleven of the twelve curves read within 1.1 standard errors of the ENC. The
+code 16 curve at ff_cold reads 11.7% high, 2.1 standard errors, and we have
+not found a cause beyond chance. The baseline rms sits 1.1 to 1.25% under
+the ENC at every corner. That is inside the sampling spread of one 100 us
+run (about 1.6%), and the noise-only channel draws the same sequence at
+every corner, so its deviation repeats. The held noise itself loses only
+about 0.3% of its density at 30 MHz. The 50% points and the codes that
+``pick_trim_codes`` chose for 1 fC were:
+
+=======  =================================  =============
+Corner   50% point at code 0, 16, 31 (fC)   Code for 1 fC
+=======  =================================  =============
+tt       0.674, 1.137, 1.553                11
+ss_hot   0.544, 1.150, 1.704                12
+ss_cold  0.798, 1.116, 1.407                10
+ff_cold  0.776, 1.130, 1.454                10
+=======  =================================  =============
+
+The mid-code points sit 0.02 to 0.03 fC above the 1.12 fC that the channel
+offset alone gives, as the discriminator needs some overdrive on a pulse.
+
+Two traps of the s-curve bench:
+
+- A trrandom voltage source for the series noise made ngspice take 577,000
+  time steps over 20 us of one channel, against 109,000 without it and
+  202,000 with the same noise as a trrandom current into 1 ohm copied by a
+  VCVS, which the bench now uses.
+- The first full run at tt stopped on a count of 75.95: a HIT that only
+  grazed VDDD/2 left the latch half set. The latch now regenerates to 0 or 1
+  within a few nanoseconds.
+
+.. image:: model_scurves.png

@@ -1,5 +1,3 @@
-"""Parameters of the channel model from block simulations, and its figures."""
-
 import numpy as np
 from scipy import optimize
 

@@ -33,7 +33,7 @@ module ketfe_model(in, sha, vth, hit);
     parameter real shaper_gain = -3;
     parameter real shaper_loop_f0 = 50e6 from (0:inf);
     parameter real shaper_loop_q = 0.8 from (0:inf);
-    parameter real shaper_tau = 6e-9 from (0:inf);     // integration pole
+    parameter real shaper_tau = 6e-9 from (0:inf);   // integration pole
     parameter real shaper_clip = 0.5 from (0:inf);   // limit of the gain stage's swing
     parameter real shaper_knee = 4 from [1:inf);     // sharpness of the clip
     parameter real shaper_ped = 0.6;

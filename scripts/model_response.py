@@ -1,5 +1,3 @@
-"""Amplitude and peaking time of the channel model from 0 to 10 fC, one corner a model card."""
-
 import argparse
 import os
 import subprocess

@@ -1,5 +1,3 @@
-"""S-curves of the channel model with seeded transient noise, fitted with ketfe.scurve."""
-
 import argparse
 import os
 import re

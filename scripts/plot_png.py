@@ -1,5 +1,3 @@
-"""Small line plots written as PNG with numpy alone."""
-
 import struct
 import zlib
 
