@@ -1090,6 +1090,13 @@ is the transistors' (as the noise bench) and then the model's from its own
 every corner; the booster's one-pole fit leaves the largest residual of the
 transfers (10 to 12% rms), and we have not tried a second booster pole.
 
+A slip in one block moves that block's parameter and the model with the
+transistors. In a scratch copy of the project (not committed) with the
+shaper's RI lengthened from 42 to 63 um, the bench at tt gave shaper_tau
+9.22 ns against 6.24 ns, the preamplifier's and booster's parameters
+unchanged, and 2 fC peaks of 143.87 mV (transistors) and 144.64 mV (model),
+0.54% apart, against 163.38 and 163.49 mV before.
+
 Some things the model does not reproduce:
 
 - f0 and q belong to the strip capacitance of the run that extracted them,
