@@ -1117,6 +1117,30 @@ shaper's RI lengthened from 42 to 63 um, the bench at tt gave shaper_tau
 unchanged, and 2 fC peaks of 143.87 mV (transistors) and 144.64 mV (model),
 0.54% apart, against 163.38 and 163.49 mV before.
 
+The circuit fault ``shaper_rs2`` (tests/faults/shaper_rs2.patch) enters the
+shaper's feedback degeneration RS2 as 73 um instead of 37 um, two digits
+swapped. The gain row catches it: ``signoff sim signoff/ketfe.toml pulse
+--corner tt --at cdet=5p`` on a patched copy gave 123.8 and 124.1 mV/fC at 0
+and 100 nA against the limit of 110, with peaking at 27.9 ns and lin_dev at
+6.2%. The model bench on the same copy (``signoff sim signoff/ketfe.toml
+model --corner tt``, 2026-12-23) moved with it:
+
+==================  ==========  ==========
+Figure              Design      RS2 73 um
+==================  ==========  ==========
+shaper_gain         -2.875      -5.029
+shaper_tau_ns       6.239       7.788
+booster_gain        -7.282      -7.246
+preamp_rf_kohm      107.72      107.72
+gain_mv_fc          82.92       123.8
+gain_model_mv_fc    81.75       122.9
+peak_err_pct        0.072       0.266
+==================  ==========  ==========
+
+The shaper's own parameters carry the slip, the preamplifier's and booster's
+stay, and the model keeps within 0.3% of the transistors' 2 fC peak, so the
+model follows a slip instead of hiding it.
+
 Some things the model does not reproduce:
 
 - f0 and q belong to the strip capacitance of the run that extracted them,
