@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ketfe import model  # noqa: E402
+from ketfe.ngspice import SimulationError, run_deck  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 CHANNEL = [os.path.join(ROOT, "spice", "disc.spice"), os.path.join(ROOT, "spice", "ketfe.spice")]
@@ -70,27 +70,6 @@ def transistor_deck(title, env, body, control, ileak):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text):
-    """One ngspice run in the bench's folder; any error, a failed measure or a lost operating point fails it."""
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                timeout=900)
-    with open(log) as handle:
-        output = handle.read()
-    # A warning of a singular matrix while gmin stepping is not a failure.
-    bad = [line for line in output.splitlines()
-           if any(word in line for word in ("rror", "failed!", "Timestep too small", "aborted", "no such vector"))]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice run {name} failed ({bad[:2]}), see {log}")
-    if "Transient op started" in output:
-        raise BenchError(f"the operating point of run {name} did not converge, see {log}")
-    return output
-
-
 def read_table(path, columns):
     """wrdata output: pairs of scale and value, or real and imaginary parts."""
     try:
@@ -137,7 +116,7 @@ def transfers(env):
         "ac dec 40 10k 1g",
         "wrdata transfers.txt v(xdut.pre) v(xdut.boo) v(xdut.sha)",
     ]
-    run(env["dir"], "transfers", transistor_deck("Ketfe model bench: block transfers", env, body, control,
+    run_deck(env["dir"], "transfers", transistor_deck("Ketfe model bench: block transfers", env, body, control,
                                                  env["ileak"]))
     rest = read_values(os.path.join(env["dir"], "rest.txt"), 5)
     data = read_table(os.path.join(env["dir"], "transfers.txt"), 9)
@@ -179,7 +158,7 @@ def noise(env):
         "let enc = onoise_total/tran1.volt_per_e",
         "echo $&enc $&tran1.volt_per_e > noise.txt",
     ]
-    run(env["dir"], "noise", transistor_deck("Ketfe model bench: input-referred noise", env, body, control,
+    run_deck(env["dir"], "noise", transistor_deck("Ketfe model bench: input-referred noise", env, body, control,
                                              NOISE_LEAKAGE))
     enc, volt_per_e = read_values(os.path.join(env["dir"], "noise.txt"), 2)
     data = read_table(os.path.join(env["dir"], "noise_spectra.txt"), 4)
@@ -253,7 +232,7 @@ def amplitude_curve(env, blocks):
         ".endc",
         ".end",
     ])
-    run(env["dir"], "curve", text + "\n")
+    run_deck(env["dir"], "curve", text + "\n")
     data = read_table(os.path.join(env["dir"], "curve.txt"), 6)
     time, a, od = data[:, 0], data[:, 1], data[:, 3]
     swing_a, swing_od = [], []
@@ -344,7 +323,7 @@ def discriminator(env, rest):
         ".endc",
         ".end",
     ])
-    run(env["dir"], "disc", text + "\n")
+    run_deck(env["dir"], "disc", text + "\n")
     trip16, trip0, trip31, slow, fast = read_values(os.path.join(env["dir"], "disc.txt"), 5)
     if not (0 < fast < 20 and 0 < slow < 40):
         raise BenchError(f"discriminator delays of {slow:.3g} and {fast:.3g} ns are out of range")
@@ -420,7 +399,7 @@ def model_runs(env, values):
         ".endc",
         ".end",
     ])
-    run(env["dir"], "model_pulses", text + "\n")
+    run_deck(env["dir"], "model_pulses", text + "\n")
     data = read_table(os.path.join(env["dir"], "model_pulses.txt"), 2 * len(LINEARITY_FC))
     time = data[:, 0]
     amplitudes, times = [], []
@@ -447,7 +426,7 @@ def model_runs(env, values):
         ".endc",
         ".end",
     ])
-    run(env["dir"], "model_noise", noise_text + "\n")
+    run_deck(env["dir"], "model_noise", noise_text + "\n")
     total = read_values(os.path.join(env["dir"], "model_noise.txt"), 1)[0]
     return np.array(amplitudes), np.array(times), total
 
@@ -464,7 +443,7 @@ def channel_pulse(env):
         f"xpace2 bench_pacer freq={PACE} start=1.5u cycles=8",
     ])
     control = ["save v(xdut.sha)", "tran 0.3n 1.56u 0 50n", "wrdata channel.txt v(xdut.sha)"]
-    run(env["dir"], "channel", transistor_deck("Ketfe model bench: the transistor channel", env, body,
+    run_deck(env["dir"], "channel", transistor_deck("Ketfe model bench: the transistor channel", env, body,
                                                control, env["ileak"]))
     data = read_table(os.path.join(env["dir"], "channel.txt"), 2)
     time, sha = data[:, 0], data[:, 1]
@@ -551,5 +530,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model.ModelError, KeyError, ValueError) as error:
+    except (BenchError, SimulationError, model.ModelError, KeyError, ValueError) as error:
         sys.exit(f"model bench failed: {error}")

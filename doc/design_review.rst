@@ -73,8 +73,10 @@ finding, how the design answers it and the bench or run that shows it.
      - degrades margin, can break hit
      - An asynchronous capture latch is set on the leading edge of HIT, passed
        through a two-stage synchroniser and cleared once sampled.
-     - burst bench with codes near and above threshold at every corner; a
-       sequencer bench with a hit shorter than a clock period is not built yet
+     - burst bench with codes near and above threshold at every corner;
+       sequencer bench (seqbench), whose channel gives hits shorter than a
+       clock period and hits between two clock edges, and fails unless some
+       are counted
    * - R7
      - For this pulse shape the walk is 0.43 of the peaking time, 12.5 ns at
        the slowest corner, and with 3.5 ns from the discriminator the total
@@ -131,7 +133,8 @@ finding, how the design answers it and the bench or run that shows it.
        sources, at unchanged gain.
      - pulse bench prints lin_dev_pct, the largest gain deviation over 0.5,
        2, 3 and 4 fC, held to 5% at every corner by a row of the project's
-       own configuration
+       own configuration; the model takes the shaper's measured amplitude
+       curve as a soft clip (model bench, shaper_clip_mv)
    * - R11
      - CI took 72 minutes on 8 cores. Transients stepped at their print step
        (the pulse bench at 0.05 ns over 6.3 us, the burst bench at 0.2 ns over
@@ -208,7 +211,9 @@ finding, how the design answers it and the bench or run that shows it.
      - lets the agreement row pass on nothing
      - The model takes its parameters from block simulations only and is
        compared with the whole transistor channel.
-     - model bench at every corner; the model fault is not built yet
+     - model bench at every corner (model_peak); the fault shaper_rs2,
+       caught by the gain row, moves the model's shaper_gain from -2.88 to
+       -5.03 at tt while the model stays within 0.3% of the transistors
    * - R19
      - A linear range to 6 fC cannot fit at ss_cold, where the pedestal is
        0.57 V and the gain 104 mV/fC on a 1.14 V supply.

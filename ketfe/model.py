@@ -33,6 +33,20 @@ def _band(freq, h, gain, floor):
     return freq[inside], h[inside]
 
 
+def _low_pass(freq, h, floor, lag_deg):
+    """Band of a low-pass response, its DC gain and where its phase lags by lag_deg."""
+    freq, h = _response(freq, h)
+    gain = h[0].real
+    if abs(h[0].imag) > 0.05 * abs(gain):
+        raise ModelError("the lowest frequency is not inside the flat band")
+    freq, h = _band(freq, h, gain, floor)
+    phase = np.unwrap(np.angle(h / gain))
+    lag = np.radians(lag_deg)
+    if phase[-1] > -lag:
+        raise ModelError(f"the response never reaches -{lag_deg} degrees inside the band")
+    return freq, h, gain, np.interp(lag, -phase, freq)
+
+
 def _fit(model, start, freq, h):
     """Least squares on the complex logarithm, so that every point weighs alike."""
     def residual(p):
@@ -54,15 +68,7 @@ def _second_order(p, s):
 
 def fit_second_order(freq, h, floor=0.1):
     """DC gain, natural frequency (Hz) and Q of k / (1 + s/(q w0) + s^2/w0^2)."""
-    freq, h = _response(freq, h)
-    gain = h[0].real
-    if abs(h[0].imag) > 0.05 * abs(gain):
-        raise ModelError("the lowest frequency is not inside the flat band")
-    freq, h = _band(freq, h, gain, floor)
-    phase = np.unwrap(np.angle(h / gain))
-    if phase[-1] > -np.pi / 2:
-        raise ModelError("the response never reaches -90 degrees inside the band")
-    f0 = np.interp(np.pi / 2, -phase, freq)
+    freq, h, gain, f0 = _low_pass(freq, h, floor, 90)
     q = abs(np.interp(f0, freq, np.abs(h))) / abs(gain)
     p, worst = _fit(_second_order, [gain, np.log(f0), np.log(max(q, 0.1))], freq, h)
     return {"gain": p[0], "f0": np.exp(p[1]), "q": np.exp(p[2]), "worst": worst}
@@ -76,15 +82,7 @@ def _one_pole(p, s):
 
 def fit_one_pole(freq, h, floor=0.1):
     """DC gain and time constant (s) of k / (1 + s tau)."""
-    freq, h = _response(freq, h)
-    gain = h[0].real
-    if abs(h[0].imag) > 0.05 * abs(gain):
-        raise ModelError("the lowest frequency is not inside the flat band")
-    freq, h = _band(freq, h, gain, floor)
-    phase = np.unwrap(np.angle(h / gain))
-    if phase[-1] > -np.pi / 4:
-        raise ModelError("the response never reaches -45 degrees inside the band")
-    corner = np.interp(np.pi / 4, -phase, freq)
+    freq, h, gain, corner = _low_pass(freq, h, floor, 45)
     p, worst = _fit(_one_pole, [gain, np.log(1 / (2 * np.pi * corner))], freq, h)
     return {"gain": p[0], "tau": np.exp(p[1]), "worst": worst}
 

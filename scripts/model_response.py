@@ -1,16 +1,18 @@
 import argparse
 import os
-import subprocess
 import sys
 
+import matplotlib
 import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from ketfe import model  # noqa: E402
-import plot_png  # noqa: E402
+from ketfe.ngspice import SimulationError, run_deck  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "ketfe.osdi")
 CHARGES = np.round(np.arange(0.25, 10.001, 0.25), 4)
@@ -35,16 +37,7 @@ def run_corner(card, folder, name):
     probes = " ".join(f"v(sha{k})" for k in range(CHARGES.size))
     lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", f"tran 0.01n {STOP:.6g} 0 0.05n",
               f"wrdata {name}_waves.txt {probes}", ".endc", ".end"]
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or "rror" in text:
-        sys.exit(f"ngspice failed on {deck}, see {log}")
+    run_deck(folder, name, "\n".join(lines) + "\n")
     data = np.loadtxt(os.path.join(folder, f"{name}_waves.txt"), ndmin=2)
     if data.shape[1] != 2 * CHARGES.size:
         sys.exit(f"{name}: expected {2 * CHARGES.size} columns")
@@ -84,22 +77,21 @@ def main():
               f"linear within 5% up to {within.max():g} fC")
 
     # PLOT
-    canvas = plot_png.Canvas(900, 420)
-    top_amplitude = 100 * np.ceil(max(r[0].max() for r in results.values()) * 10)
-    amplitude_panel = plot_png.Panel(canvas, (100, 40, 320, 300), (0, 10), (0, top_amplitude),
-                                     range(0, 11, 2), np.arange(0, top_amplitude + 1, 100),
-                                     "CHARGE (FC)", "AMPLITUDE (MV)")
-    peaking_panel = plot_png.Panel(canvas, (560, 40, 320, 300), (0, 10), (15, 35), range(0, 11, 2),
-                                   range(15, 36, 5), "CHARGE (FC)", "PEAKING (NS)")
-    entries = []
-    for k, (name, (amplitude, peaking)) in enumerate(results.items()):
-        colour = plot_png.COLOURS[k % len(plot_png.COLOURS)]
-        amplitude_panel.curve(np.r_[0, CHARGES], np.r_[0, amplitude * 1e3], colour)
-        peaking_panel.curve(CHARGES, peaking * 1e9, colour)
-        entries.append((name.replace("_", " "), colour))
-    peaking_panel.legend(entries)
-    canvas.save(args.png)
-
+    figure, (amplitude_axes, peaking_axes) = plt.subplots(1, 2, figsize=(8.0, 3.3))
+    for name, (amplitude, peaking) in results.items():
+        amplitude_axes.plot(np.r_[0, CHARGES], np.r_[0, amplitude * 1e3], label=name)
+        peaking_axes.plot(CHARGES, peaking * 1e9, label=name)
+    amplitude_axes.set(xlabel="charge (fC)", ylabel="amplitude (mV)", xlim=(0, 10))
+    peaking_axes.set(xlabel="charge (fC)", ylabel="peaking time (ns)", xlim=(0, 10))
+    for axes in (amplitude_axes, peaking_axes):
+        axes.grid(alpha=0.3)
+    peaking_axes.legend(fontsize=8)
+    figure.suptitle("Channel model at 5 pF", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(args.png, dpi=110)
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(str(error))

@@ -1,19 +1,21 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
+import matplotlib
 import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 from scipy import special
 
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from ketfe import model, scurve  # noqa: E402
-import plot_png  # noqa: E402
+from ketfe.ngspice import SimulationError, run_deck  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "ketfe.osdi")
 ELECTRONS_PER_FC = 6241.509
@@ -54,20 +56,6 @@ def card_values(card):
     return {name: float(value) for name, value in values.items()}
 
 
-def run(folder, name, lines):
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or "rror" in text or "failed!" in text:
-        sys.exit(f"ngspice failed on {deck}, see {log}")
-    return text
-
-
 def read_numbers(path, count):
     try:
         with open(path) as handle:
@@ -99,7 +87,7 @@ def quiet_run(card, folder, corner):
              "meas tran top max v(sha) from=100n to=200n", "let gain = top - base",
              "set gain = \"$&gain\"", "noise v(sha) isig dec 40 1k 1g", "setplot noise2",
              "echo $gain $&onoise_total > quiet.txt", ".endc", ".end"]
-    run(folder, f"quiet_{corner}", lines)
+    run_deck(folder, f"quiet_{corner}", "\n".join(lines) + "\n")
     return read_numbers(os.path.join(folder, "quiet.txt"), 2)
 
 
@@ -163,7 +151,7 @@ def run_decks(jobs, folder):
     """Each (name, lines, count) in its own ngspice, two at a time; returns hits, last peak and rms per channel."""
     def one(job):
         name, lines, count = job
-        run(folder, name, lines)
+        run_deck(folder, name, "\n".join(lines) + "\n")
         return read_numbers(os.path.join(folder, f"{name}.txt"), 3 * count).reshape(count, 3)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -252,23 +240,22 @@ def main():
     # PLOT
     name = args.card[0][0]
     charges, codes, counts, fits = curves[name]
-    canvas = plot_png.Canvas(580, 400)
-    low, high = np.floor(charges.min() * 10) / 10, np.ceil(charges.max() * 10) / 10
-    panel = plot_png.Panel(canvas, (120, 50, 420, 270), (low, high), (0, 1),
-                           np.round(np.arange(low, high + 1e-9, 0.2), 2), [0, 0.25, 0.5, 0.75, 1],
-                           "CHARGE (FC)", "HIT FRACTION", f"MODEL S-CURVES, {name.replace('_', ' ')}")
-    entries = []
-    for k, code in enumerate(CODES):
-        colour = plot_png.COLOURS[k]
+    figure, axes = plt.subplots(figsize=(5.0, 3.4))
+    grid = np.linspace(charges.min(), charges.max(), 200)
+    for code in CODES:
         pick = codes == code
-        panel.points(charges[pick], counts[pick] / TRIALS, colour)
-        grid = np.linspace(low, high, 200)
         fit = fits[code]
-        panel.curve(grid, 0.5 * (1 + special.erf((grid - fit.midpoint) / (fit.noise * np.sqrt(2)))), colour)
-        entries.append((f"CODE {code}", colour))
-    panel.legend(entries)
-    canvas.save(args.png)
-
+        line, = axes.plot(grid, 0.5 * (1 + special.erf((grid - fit.midpoint) / (fit.noise * np.sqrt(2)))),
+                          label=f"code {code}")
+        axes.plot(charges[pick], counts[pick] / TRIALS, "o", ms=3, color=line.get_color())
+    axes.set(xlabel="charge (fC)", ylabel="hit fraction", title=f"Model s-curves at {name}, 5 pF, 100 nA")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(args.png, dpi=110)
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(str(error))

@@ -1,0 +1,38 @@
+import os
+import subprocess
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# A singular-matrix warning while gmin stepping is not among these. ngspice
+# drops a garbled element line and an unknown vector with only a warning.
+FAILURES = ("rror", "failed!", "Timestep too small", "aborted", "no such vector",
+            "is not a valid", "is not available")
+
+
+def run_deck(folder, name, text, timeout=900):
+    """Write text as folder/name.sp and run it in batch; return the log.
+
+    Any error line, a failed measure, a non-zero exit or an operating point
+    that fell back to a transient one fails the run.
+    """
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice run {name} did not end within {timeout} s, see {log}") from None
+    with open(log) as handle:
+        output = handle.read()
+    bad = [line for line in output.splitlines() if any(word in line for word in FAILURES)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"ngspice run {name} failed ({bad[:2]}), see {log}")
+    if "Transient op started" in output:
+        raise SimulationError(f"the operating point of run {name} did not converge, see {log}")
+    return output

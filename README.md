@@ -181,17 +181,22 @@ run.
 ## Use
 
 The project needs `signoff`, the group's sign-off command, besides ngspice 45,
-xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the pending list, `signoff/pending`, which CI prints.
+xschem, Magic, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under
+`PDK_ROOT`. Python needs numpy and scipy, and the datasheet plots need
+matplotlib. The last line of `signoff` is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item is on the pending
+list, `signoff/pending`, which CI prints.
 
 ```
 make            # netlists, sequencer, and the pulse bench at the typical corner
 make layout     # GDS of the drawn blocks in build/layout/, their extracted netlists in build/reduced/
 make test       # everything from source, unit tests, signoff run on each configuration
 make crossings  # each block's short benches at the crossing corners, outside CI
+make flow       # stock OpenROAD flow of the test-mode logic, timed at the slow and fast corners
 make response   # the channel model's amplitude and peaking from 0 to 10 fC, outside CI
 make scurves    # s-curves of the channel model with seeded noise, outside CI
+make datasheet-plots  # the datasheet's plots from the run folders of the last make test
 ```
 
 `make` prints the gain, the peaking time and whether a 2 fC pulse fired at
@@ -203,7 +208,8 @@ at ss_hot_bcs as rows of its own. The Verilog-A
 model of the channel (`model/ketfe.va`) takes its parameters from block
 simulations in the model bench, and `make response` and `make scurves` run
 it at the corners of `MODEL_CORNERS`; their results are in
-`doc/design_notes.rst` (Channel model). Design decisions
+`doc/design_notes.rst` (Channel model). The datasheet is
+`doc/datasheet.rst`. Design decisions
 and failures are in `doc/design_notes.rst`, and the review findings with
 their tests in `doc/design_review.rst`.
 
