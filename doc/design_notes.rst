@@ -1187,7 +1187,7 @@ Records
 (default all four) for its model card, then ``scripts/model_response.py``
 sweeps the model from 0.25 to 10 fC in 0.25 fC steps at 5 pF. It writes
 ``build/response/response_CORNER.txt`` and ``doc/model_response.png``
-(numpy and zlib only, no plotting package). The run of 2026-12-23 took
+(matplotlib). The run of 2026-12-23 took
 2.4 minutes (2 min 21 s user time), nearly all of it the four model bench
 runs:
 
