@@ -91,10 +91,10 @@ def plot_injector(runs, out):
     figure, (axes, steps) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5), sharex=True)
     found = 0
     for corner in CORNERS:
-        for folder in sorted(glob.glob(os.path.join(runs, "inject", f"{corner}_*sample*"))):
+        folders = sorted(glob.glob(os.path.join(runs, "inject", f"{corner}_*sample*")))
+        for index, folder in enumerate(folders):
             charge = injector_codes(os.path.join(folder, "run.log"))
-            label = corner if not found or corner not in [line.get_label() for line in axes.lines] else None
-            axes.plot(np.arange(256), charge, color=COLOURS[corner], lw=0.8, label=label)
+            axes.plot(np.arange(256), charge, color=COLOURS[corner], lw=0.8, label=None if index else corner)
             steps.plot(np.arange(1, 256), np.diff(charge), color=COLOURS[corner], lw=0.5)
             found += 1
     if not found:

@@ -90,6 +90,7 @@ def main():
     figure.tight_layout()
     figure.savefig(args.png, dpi=110)
 
+
 if __name__ == "__main__":
     try:
         main()

@@ -76,9 +76,14 @@ def rows(report, limits, run, netlist):
             # With no limit there is no worst value: give the range over every run.
             worst = f"{spread.group('low')} to {spread.group('high')}"
             where = f"{spread.group('count')} runs"
+        if match and row["figure"].split(".")[0] in UNCORNERED:
+            where = "no corner"
         result.append([name, limit_text(row), worst, where, state, source(row, netlist) if match else "", run])
     return result
 
+
+# Their rows are read at tt, but the benches simulate no analog corner.
+UNCORNERED = ("seqbench", "seqreset", "flow")
 
 HEADINGS = ["Row", "Limit", "Worst", "Corner", "Status", "Netlist", "Run"]
 
