@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ketfe import model  # noqa: E402
-from ketfe.ngspice import SimulationError, run_deck  # noqa: E402
+from ketfe.ngspice import SimulationError, read_numbers, run_deck  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 CHANNEL = [os.path.join(ROOT, "spice", "disc.spice"), os.path.join(ROOT, "spice", "ketfe.spice")]
@@ -81,17 +81,6 @@ def read_table(path, columns):
     return data
 
 
-def read_values(path, count):
-    try:
-        with open(path) as handle:
-            values = np.array(handle.read().split(), dtype=float)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if values.size != count or not np.all(np.isfinite(values)):
-        raise BenchError(f"{path}: expected {count} numbers")
-    return values
-
-
 # BLOCK TRANSFERS
 # One small-signal run of the channel with VTH one nominal 1 fC step above the
 # pedestal. Each block's transfer is the ratio of its output to its input, so
@@ -118,7 +107,7 @@ def transfers(env):
     ]
     run_deck(env["dir"], "transfers", transistor_deck("Ketfe model bench: block transfers", env, body, control,
                                                  env["ileak"]))
-    rest = read_values(os.path.join(env["dir"], "rest.txt"), 5)
+    rest = read_numbers(os.path.join(env["dir"], "rest.txt"), 5)
     data = read_table(os.path.join(env["dir"], "transfers.txt"), 9)
     freq = data[:, 0]
     pre, boo, sha = (data[:, k] + 1j * data[:, k + 1] for k in (1, 4, 7))
@@ -160,7 +149,7 @@ def noise(env):
     ]
     run_deck(env["dir"], "noise", transistor_deck("Ketfe model bench: input-referred noise", env, body, control,
                                              NOISE_LEAKAGE))
-    enc, volt_per_e = read_values(os.path.join(env["dir"], "noise.txt"), 2)
+    enc, volt_per_e = read_numbers(os.path.join(env["dir"], "noise.txt"), 2)
     data = read_table(os.path.join(env["dir"], "noise_spectra.txt"), 4)
     fit = model.fit_noise(data[:, 0], data[:, 1], data[:, 3], spice_number(env["cdet"]), NOISE_LEAKAGE)
     return {"enc": enc, "volt_per_e": volt_per_e, "fit": fit}
@@ -324,7 +313,7 @@ def discriminator(env, rest):
         ".end",
     ])
     run_deck(env["dir"], "disc", text + "\n")
-    trip16, trip0, trip31, slow, fast = read_values(os.path.join(env["dir"], "disc.txt"), 5)
+    trip16, trip0, trip31, slow, fast = read_numbers(os.path.join(env["dir"], "disc.txt"), 5)
     if not (0 < fast < 20 and 0 < slow < 40):
         raise BenchError(f"discriminator delays of {slow:.3g} and {fast:.3g} ns are out of range")
     return {"offset": trip16 - vth, "lsb": (trip31 - trip0) / 31, "delay_19mv": slow * 1e-9,
@@ -427,7 +416,7 @@ def model_runs(env, values):
         ".end",
     ])
     run_deck(env["dir"], "model_noise", noise_text + "\n")
-    total = read_values(os.path.join(env["dir"], "model_noise.txt"), 1)[0]
+    total = read_numbers(os.path.join(env["dir"], "model_noise.txt"), 1)[0]
     return np.array(amplitudes), np.array(times), total
 
 

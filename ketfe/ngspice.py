@@ -1,6 +1,8 @@
 import os
 import subprocess
 
+import numpy as np
+
 
 class SimulationError(RuntimeError):
     pass
@@ -36,3 +38,15 @@ def run_deck(folder, name, text, timeout=900):
     if "Transient op started" in output:
         raise SimulationError(f"the operating point of run {name} did not converge, see {log}")
     return output
+
+
+def read_numbers(path, count):
+    """The count finite numbers that a run echoed into path, in order."""
+    try:
+        with open(path) as handle:
+            values = np.array(handle.read().split(), dtype=float)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if values.size != count or not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: expected {count} numbers")
+    return values

@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ketfe import model, scurve  # noqa: E402
-from ketfe.ngspice import SimulationError, run_deck  # noqa: E402
+from ketfe.ngspice import SimulationError, read_numbers, run_deck  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "ketfe.osdi")
 ELECTRONS_PER_FC = 6241.509
@@ -54,17 +54,6 @@ EDGE = 0.1e-9
 def card_values(card):
     values = dict(re.findall(r"^\+\s*(\w+)=(\S+)", card, re.M))
     return {name: float(value) for name, value in values.items()}
-
-
-def read_numbers(path, count):
-    try:
-        with open(path) as handle:
-            values = np.array(handle.read().split(), dtype=float)
-    except (OSError, ValueError) as error:
-        sys.exit(f"{path}: {error}")
-    if values.size != count or not np.all(np.isfinite(values)):
-        sys.exit(f"{path}: expected {count} numbers")
-    return values
 
 
 def pulse_train(charge, count, start=START, period=PERIOD):
