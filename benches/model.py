@@ -106,7 +106,7 @@ def transfers(env):
         "wrdata transfers.txt v(xdut.pre) v(xdut.boo) v(xdut.sha)",
     ]
     run_deck(env["dir"], "transfers", transistor_deck("Ketfe model bench: block transfers", env, body, control,
-                                                 env["ileak"]))
+                                                      env["ileak"]))
     rest = read_numbers(os.path.join(env["dir"], "rest.txt"), 5)
     data = read_table(os.path.join(env["dir"], "transfers.txt"), 9)
     freq = data[:, 0]
@@ -148,7 +148,7 @@ def noise(env):
         "echo $&enc $&tran1.volt_per_e > noise.txt",
     ]
     run_deck(env["dir"], "noise", transistor_deck("Ketfe model bench: input-referred noise", env, body, control,
-                                             NOISE_LEAKAGE))
+                                                  NOISE_LEAKAGE))
     enc, volt_per_e = read_numbers(os.path.join(env["dir"], "noise.txt"), 2)
     data = read_table(os.path.join(env["dir"], "noise_spectra.txt"), 4)
     fit = model.fit_noise(data[:, 0], data[:, 1], data[:, 3], spice_number(env["cdet"]), NOISE_LEAKAGE)
@@ -245,6 +245,25 @@ def amplitude_curve(env, blocks):
 # As the disc bench: trip points by DC sweeps at mid code and both ends of the
 # trim range, and the delay at 19 and 800 mV of overdrive on a CR-RC pulse.
 
+def trip_sweep(name, vth):
+    """DC sweep of the input around VTH, keeping the trip point as $name."""
+    return [f"dc vbase {vth - 0.12:.6g} {vth + 0.12:.6g} 0.1m",
+            f"meas dc {name} find v(in) when v(hit)=$half rise=1",
+            f"set {name} = \"$&{name}\""]
+
+
+def delay_run(name, base, overdrive):
+    """Pulse peaking overdrive above the mid-code trip, keeping its delay in ns as vector name."""
+    return [f"let amplitude = $trip16 - {base:.6g} + {overdrive}",
+            "set amplitude = \"$&amplitude\"",
+            "alterparam amp=$amplitude",
+            "reset",
+            "tran 20p 50n",
+            "meas tran tin when v(in)=$trip16 rise=1",
+            "meas tran thit when v(hit)=$half rise=1",
+            f"let {name} = (thit - tin)*1e9"]
+
+
 def discriminator(env, rest):
     vth = rest["vth"]
     text = "\n".join([
@@ -276,38 +295,18 @@ def discriminator(env, rest):
         "save v(in) v(hit)",
         f"let half = {env['vddd']}/2",
         "set half = \"$&half\"",
-        f"dc vbase {vth - 0.12:.6g} {vth + 0.12:.6g} 0.1m",
-        "meas dc trip16 find v(in) when v(hit)=$half rise=1",
-        "set trip16 = \"$&trip16\"",
+        *trip_sweep("trip16", vth),
         "alterparam b4=0",
         "reset",
-        f"dc vbase {vth - 0.12:.6g} {vth + 0.12:.6g} 0.1m",
-        "meas dc trip0 find v(in) when v(hit)=$half rise=1",
-        "set trip0 = \"$&trip0\"",
+        *trip_sweep("trip0", vth),
         "alterparam b0=1", "alterparam b1=1", "alterparam b2=1", "alterparam b3=1", "alterparam b4=1",
         "reset",
-        f"dc vbase {vth - 0.12:.6g} {vth + 0.12:.6g} 0.1m",
-        "meas dc trip31 find v(in) when v(hit)=$half rise=1",
-        "set trip31 = \"$&trip31\"",
+        *trip_sweep("trip31", vth),
         "alterparam b0=0", "alterparam b1=0", "alterparam b2=0", "alterparam b3=0",
         f"alterparam base={vth - THRESHOLD_STEP:.6g}",
-        "let amplitude = $trip16 - " + f"{vth - THRESHOLD_STEP:.6g} + 0.019",
-        "set amplitude = \"$&amplitude\"",
-        "alterparam amp=$amplitude",
-        "reset",
-        "tran 20p 50n",
-        "meas tran tin when v(in)=$trip16 rise=1",
-        "meas tran thit when v(hit)=$half rise=1",
-        "let slow = (thit - tin)*1e9",
+        *delay_run("slow", vth - THRESHOLD_STEP, 0.019),
         "set slow = \"$&slow\"",
-        "let amplitude = $trip16 - " + f"{vth - THRESHOLD_STEP:.6g} + 0.8",
-        "set amplitude = \"$&amplitude\"",
-        "alterparam amp=$amplitude",
-        "reset",
-        "tran 20p 50n",
-        "meas tran tin when v(in)=$trip16 rise=1",
-        "meas tran thit when v(hit)=$half rise=1",
-        "let fast = (thit - tin)*1e9",
+        *delay_run("fast", vth - THRESHOLD_STEP, 0.8),
         "echo $trip16 $trip0 $trip31 $slow $&fast > disc.txt",
         ".endc",
         ".end",
@@ -433,7 +432,7 @@ def channel_pulse(env):
     ])
     control = ["save v(xdut.sha)", "tran 0.3n 1.56u 0 50n", "wrdata channel.txt v(xdut.sha)"]
     run_deck(env["dir"], "channel", transistor_deck("Ketfe model bench: the transistor channel", env, body,
-                                               control, env["ileak"]))
+                                                    control, env["ileak"]))
     data = read_table(os.path.join(env["dir"], "channel.txt"), 2)
     time, sha = data[:, 0], data[:, 1]
     out = {}
