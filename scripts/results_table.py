@@ -49,16 +49,15 @@ def outcomes(report):
     return found
 
 
-def source(row, netlist):
-    """What a row's figure is simulated on."""
-    bench = row["figure"].split(".")[0]
+# Their rows are read at tt, but the benches simulate no analog corner.
+LOGIC = {"seqbench": "RTL, Icarus", "seqreset": "RTL, Icarus", "flow": "routed netlist, OpenSTA"}
+
+
+def source(bench, netlist):
+    """What a bench's figures are simulated on."""
     if bench == "model":
         return f"model against the transistors ({netlist})"
-    if bench in ("seqbench", "seqreset"):
-        return "RTL, Icarus"
-    if bench == "flow":
-        return "routed netlist, OpenSTA"
-    return netlist
+    return LOGIC.get(bench, netlist)
 
 
 def rows(report, limits, run, netlist):
@@ -76,14 +75,12 @@ def rows(report, limits, run, netlist):
             # With no limit there is no worst value: give the range over every run.
             worst = f"{spread.group('low')} to {spread.group('high')}"
             where = f"{spread.group('count')} runs"
-        if match and row["figure"].split(".")[0] in UNCORNERED:
+        bench = row["figure"].split(".")[0]
+        if match and bench in LOGIC:
             where = "no corner"
-        result.append([name, limit_text(row), worst, where, state, source(row, netlist) if match else "", run])
+        result.append([name, limit_text(row), worst, where, state, source(bench, netlist) if match else "", run])
     return result
 
-
-# Their rows are read at tt, but the benches simulate no analog corner.
-UNCORNERED = ("seqbench", "seqreset", "flow")
 
 HEADINGS = ["Row", "Limit", "Worst", "Corner", "Status", "Netlist", "Run"]
 
