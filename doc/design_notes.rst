@@ -864,6 +864,15 @@ Project plumbing
   writes the configuration and its reasons after the verdict. The check now
   reads the verdict word at the head of the line and wants one verdict for
   each configuration.
+- ngspice in batch mode drops a garbled element line (``r1 a``) with only a
+  warning ("is not a valid resistor instance line, ignored") and exits 0,
+  and it prints an unknown vector with only "is not available or has zero
+  length". A deck with a typo could then run on a circuit that lacks a
+  device. ``ketfe/ngspice.py`` runs the model bench's decks and the model
+  records, and fails a run on either warning as on an error line, a failed
+  measure or a lost operating point. The model bench at tt and ``make
+  response`` and ``make scurves`` at tt gave the same figures with it
+  (2026-12-23).
 
 Trim procedure
 --------------
