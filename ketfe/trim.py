@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from ketfe.ngspice import SimulationError, read_numbers
+
 
 class TrimDataError(ValueError):
     pass
@@ -199,12 +201,9 @@ def threshold_charge(threshold, pedestals, gains):
 def read_bounds(path, channels):
     """Lower and upper charge bounds of each channel, written as low high pairs."""
     try:
-        with open(path) as handle:
-            values = np.array(handle.read().split(), dtype=float)
-    except (OSError, ValueError) as error:
-        raise TrimDataError(f"{path}: {error}") from None
-    if values.size != 2 * channels or not np.all(np.isfinite(values)):
-        raise TrimDataError(f"{path}: expected {2 * channels} numbers")
+        values = read_numbers(path, 2 * channels)
+    except SimulationError as error:
+        raise TrimDataError(str(error)) from None
     low, high = values.reshape(channels, 2).T
     return low, high
 
