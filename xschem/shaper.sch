@@ -9,6 +9,10 @@ C {opin.sym} -400 -180 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=NBIAS}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=VSSA}
+C {ipin.sym} -400 -100 0 0 {name=p6 lab=RANGE0}
+C {ipin.sym} -400 -80 0 0 {name=p7 lab=RANGE1}
+C {iopin.sym} -400 -60 0 0 {name=p8 lab=VDDD}
+C {iopin.sym} -400 -40 0 0 {name=p9 lab=VSSD}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RV1 w=0.5u l=529u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VBL}
@@ -185,12 +189,12 @@ C {sg13g2_pr/rppd.sym} 1200 1920 0 0 {name=RI w=0.5u l=42u model=rppd body=VSSA 
 C {lab_pin.sym} 1200 1890 0 0 {name=l117 lab=OD}
 C {lab_pin.sym} 1200 1950 0 0 {name=l118 lab=OUT}
 T {integration resistor} 1260 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1920 0 0 {name=MCI l=4u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1920 0 0 {name=MCI l=4u w=1.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1890 0 1 {name=l119 lab=VSSA}
 C {lab_pin.sym} 1780 1920 0 0 {name=l120 lab=OUT}
 C {lab_pin.sym} 1820 1950 0 1 {name=l167 lab=VSSA}
 C {lab_pin.sym} 1820 1920 0 1 {name=l168 lab=VSSA}
-T {integration capacitor, MOS gate. Thicker oxide at ss lowers it while RI rises, so peaking spreads less over the corners than with cap_cmim} 1860 1910 0 0 0.2 0.2 {}
+T {integration capacitor, fixed part. A MOS gate: thicker oxide at ss lowers it while RI rises, so peaking spreads less over the corners than with cap_cmim} 1860 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2160 0 0 {name=CA model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 2130 0 0 {name=l121 lab=A}
 C {lab_pin.sym} 0 2190 0 0 {name=l122 lab=VSSA}
@@ -304,3 +308,67 @@ C {lab_pin.sym} 0 4110 0 0 {name=l194 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 600 4080 0 0 {name=CPC model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 600 4050 0 0 {name=l195 lab=PC}
 C {lab_pin.sym} 600 4110 0 0 {name=l196 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4320 0 0 {name=MCA l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4290 0 1 {name=l197 lab=XA}
+C {lab_pin.sym} -20 4320 0 0 {name=l198 lab=OUT}
+C {lab_pin.sym} 20 4350 0 1 {name=l199 lab=XA}
+C {lab_pin.sym} 20 4320 0 1 {name=l200 lab=VSSA}
+T {integration capacitor, section A, in for the short strips. An open section still leaves about 14% on OUT} 60 4310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4320 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 4290 0 1 {name=l201 lab=XA}
+C {lab_pin.sym} 580 4320 0 0 {name=l202 lab=RANGE0}
+C {lab_pin.sym} 620 4350 0 1 {name=l203 lab=VSSA}
+C {lab_pin.sym} 620 4320 0 1 {name=l204 lab=VSSA}
+T {section A switch at the grounded plate, under 1 kOhm, closed by RANGE0 high} 660 4310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4320 0 0 {name=MCB l=4u w=3.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4290 0 1 {name=l205 lab=XB}
+C {lab_pin.sym} 1180 4320 0 0 {name=l206 lab=OUT}
+C {lab_pin.sym} 1220 4350 0 1 {name=l207 lab=XB}
+C {lab_pin.sym} 1220 4320 0 1 {name=l208 lab=VSSA}
+T {integration capacitor, section B, out for the long strips} 1260 4310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4320 0 0 {name=MSB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 4290 0 1 {name=l209 lab=XB}
+C {lab_pin.sym} 1780 4320 0 0 {name=l210 lab=GB}
+C {lab_pin.sym} 1820 4350 0 1 {name=l211 lab=VSSA}
+C {lab_pin.sym} 1820 4320 0 1 {name=l212 lab=VSSA}
+T {section B switch, opened by RANGE1 high, so both pins low give the 5 pF setting. Wide, since its on-resistance costs gain in that setting} 1860 4310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4560 0 0 {name=MNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4530 0 1 {name=l213 lab=GB}
+C {lab_pin.sym} -20 4560 0 0 {name=l214 lab=RANGE1}
+C {lab_pin.sym} 20 4590 0 1 {name=l215 lab=VSSD}
+C {lab_pin.sym} 20 4560 0 1 {name=l216 lab=VSSD}
+T {RANGE1 inverter} 60 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4560 0 0 {name=MPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 4530 0 1 {name=l217 lab=VDDD}
+C {lab_pin.sym} 580 4560 0 0 {name=l218 lab=RANGE1}
+C {lab_pin.sym} 620 4590 0 1 {name=l219 lab=GB}
+C {lab_pin.sym} 620 4560 0 1 {name=l220 lab=VDDD}
+T {RANGE1 inverter} 660 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 4560 0 0 {name=CXA model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 4530 0 0 {name=l221 lab=XA}
+C {lab_pin.sym} 1200 4590 0 0 {name=l222 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1800 4560 0 0 {name=CXB model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 4530 0 0 {name=l223 lab=XB}
+C {lab_pin.sym} 1800 4590 0 0 {name=l224 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 0 4800 0 0 {name=CGB model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4770 0 0 {name=l225 lab=GB}
+C {lab_pin.sym} 0 4830 0 0 {name=l226 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 600 4800 0 0 {name=CCX model=cap_cmim w=2.5u l=2.5u spiceprefix=X m=1}
+C {lab_pin.sym} 600 4770 0 0 {name=l227 lab=Y}
+C {lab_pin.sym} 600 4830 0 0 {name=l228 lab=OD}
+T {compensation added with section B out: without B the loop loses the damping of RI into Ci, 42 deg at ss and 85 C with bcs passives} 660 4790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4800 0 0 {name=MSC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 4770 0 1 {name=l229 lab=FR}
+C {lab_pin.sym} 1180 4800 0 0 {name=l230 lab=GB}
+C {lab_pin.sym} 1220 4830 0 1 {name=l231 lab=Y}
+C {lab_pin.sym} 1220 4800 0 1 {name=l232 lab=VDDA}
+T {compensation switch, on the cascode source side, closed by RANGE1 high} 1260 4790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4800 0 0 {name=MSD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 4770 0 1 {name=l233 lab=Y}
+C {lab_pin.sym} 1780 4800 0 0 {name=l234 lab=GB}
+C {lab_pin.sym} 1820 4830 0 1 {name=l235 lab=OD}
+C {lab_pin.sym} 1820 4800 0 1 {name=l236 lab=VSSA}
+T {holds the open plate at OD, which a cap_cmim plate behind an open switch cannot find at DC} 1860 4790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 5040 0 0 {name=CY model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 5010 0 0 {name=l237 lab=Y}
+C {lab_pin.sym} 0 5070 0 0 {name=l238 lab=VSSA}
