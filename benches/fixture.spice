@@ -35,6 +35,17 @@ r3 t3 TRIM3 1k
 r4 t4 TRIM4 1k
 .ends bench_static
 
+* RANGE TABLE
+* The one table of strip capacitance bands; the README and datasheet print
+* it. A band runs from its lower edge up to the next one. Code 0, both pins
+* low, is the 5 pF setting. A bench may give a code of its own.
+.subckt bench_range RANGE0 RANGE1 VDDD VSSD code={cdet < 3.0p ? 1 : cdet < 5.2p ? 0 : cdet < 6.0p ? 3 : 2}
+v0 r0 VSSD {vddd * (code - 2 * floor(code / 2))}
+v1 r1 VSSD {vddd * floor(code / 2)}
+r0 r0 RANGE0 1k
+r1 r1 RANGE1 1k
+.ends bench_range
+
 * SENSOR
 * 5 pF strip with leakage; the signal is electron charge, so both currents leave IN.
 .subckt bench_sensor IN VSS

@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ketfe import model  # noqa: E402
-from ketfe.ngspice import SimulationError, read_numbers, run_deck  # noqa: E402
+from ketfe.ngspice import SimulationError, read_numbers, run_deck, spice_number  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 CHANNEL = [os.path.join(ROOT, "spice", "disc.spice"), os.path.join(ROOT, "spice", "ketfe.spice")]
@@ -32,9 +32,10 @@ vddd vddd 0 {{vddd}}
 
 * CHANNEL
 xdut in hit vth vinjref inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en
-+ trim0 trim1 trim2 trim3 trim4 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
++ trim0 trim1 trim2 trim3 trim4 range0 range1 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
 xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias
 xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static
+xrange range0 range1 vddd 0 bench_range
 xidle inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en 0 bench_idle
 xsensor in 0 bench_sensor
 xload hit_load hit vddd 0 sg13g2_buf_1
@@ -43,17 +44,6 @@ xload hit_load hit vddd 0 sg13g2_buf_1
 
 class BenchError(Exception):
     pass
-
-
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    text = text.strip().lower()
-    for suffix in sorted(SCALES, key=len, reverse=True):
-        if text.endswith(suffix):
-            return float(text[:-len(suffix)]) * SCALES[suffix]
-    return float(text)
 
 
 def pulse(start, charge):
@@ -196,6 +186,7 @@ def amplitude_curve(env, blocks):
         "vddd vddd 0 {vddd}",
         "xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias",
         "xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static",
+        "xrange range0 range1 vddd 0 bench_range",
         "rpre ibpre 0 1k",
         "rinj ibinj 0 100k",
         "",
@@ -207,7 +198,7 @@ def amplitude_curve(env, blocks):
         "",
         "* BLOCKS",
         "xboo pre boo ibamp nbias vdda 0 booster",
-        "xsha boo sha nbias vdda 0 shaper",
+        "xsha boo sha nbias vdda 0 range0 range1 vddd 0 shaper",
         "xdisc sha vth hit trim0 trim1 trim2 trim3 trim4 ibdisc ibtrim vdda 0 vddd 0 disc",
         f"vvth vth 0 {rest['vth']:.7g}",
         "xload hit_load hit vddd 0 sg13g2_buf_1",

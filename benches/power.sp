@@ -11,9 +11,10 @@ vddd vddd 0 {vddd}
 
 * CHANNEL
 xdut in hit vth vinjref inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en
-+ trim0 trim1 trim2 trim3 trim4 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
++ trim0 trim1 trim2 trim3 trim4 range0 range1 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
 xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias
 xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static
+xrange range0 range1 vddd 0 bench_range
 xidle inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en 0 bench_idle
 xsensor in 0 bench_sensor
 xvth xdut.sha vth 0 bench_threshold

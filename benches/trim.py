@@ -25,7 +25,9 @@ PLACEHOLDER = 99  # channel number of the one-channel decks, renamed for each ch
 # which the idle channel does not take, ends in a bench resistor.
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 BIAS = ("ibpre", "ibamp", "ibdisc", "ibtrim", "ibinj")
-SHARED_NODES = {"vdda", "vddd", "zref", "ven"}
+# One bench_range ties the RANGE pins of every channel, with the code of the
+# strip capacitance, so its nodes belong to no single channel.
+SHARED_NODES = {"vdda", "vddd", "zref", "ven", "range0", "range1", "xrange"}
 
 # PEDESTAL SCAN
 # A bench resistor from the decision node Z to a reference makes the trip a
@@ -118,8 +120,8 @@ def idle_channel(cells):
     if len(kept) != 2 or kept[0][:3] != ["XMSW", "N", "SW"] or kept[1][:3] != ["XCINJ", "OUT", "N"]:
         raise trim.TrimDataError(f"{cells}: the injector's switch and Cinj are not as expected")
     switch, capacitor = kept
-    lines = [".subckt idle_channel IN HIT VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBPRE IBAMP IBDISC IBTRIM",
-             "+ VDDA VSSA VDDD VSSD"]
+    lines = [".subckt idle_channel IN HIT VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE0 RANGE1 IBPRE IBAMP IBDISC",
+             "+ IBTRIM VDDA VSSA VDDD VSSD"]
     with open(os.path.join(ROOT, "spice", "ketfe.spice")) as handle:
         body = handle.read().split(".subckt ketfe", 1)[1].split(".ends", 1)[0].splitlines()[2:]
     lines += [line for line in body if line.strip() and not line.startswith(("*", "xinj "))]
@@ -143,6 +145,7 @@ def netlist(header, cells, channels, threshold, trim_bit, sources=(), pulse_star
         "* SUPPLIES AND REFERENCE",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
+        "xrange range0 range1 vddd 0 bench_range",
         f"vzref zref 0 dc {PROBE_LEVEL}",
         *sources,
     ]
@@ -153,7 +156,7 @@ def netlist(header, cells, channels, threshold, trim_bit, sources=(), pulse_star
         lines += [
             "",
             f"* CHANNEL {c}",
-            f"xch{c} in{c} hit{c} vth{c} {trims} {taken} vdda 0 vddd 0 idle_channel",
+            f"xch{c} in{c} hit{c} vth{c} {trims} range0 range1 {taken} vdda 0 vddd 0 idle_channel",
             f"xbias{c} {bias} vinjref{c} vdda 0 bench_bias",
             f"rinj{c} ibinj{c} 0 100k",
             f"cdet{c} in{c} 0 {{cdet}}",

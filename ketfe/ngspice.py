@@ -8,6 +8,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number as a deck writes it, with an optional scale suffix (5p, 100n, 1.4meg)."""
+    text = text.strip().lower()
+    for suffix in sorted(SCALES, key=len, reverse=True):
+        if text.endswith(suffix) and text[:-len(suffix)]:
+            return float(text[:-len(suffix)]) * SCALES[suffix]
+    return float(text)
+
+
 # A singular-matrix warning while gmin stepping is not among these. ngspice
 # drops a garbled element line and an unknown vector with only a warning.
 FAILURES = ("rror", "failed!", "Timestep too small", "aborted", "no such vector",
