@@ -8,6 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from ketfe.loopgain import LoopError, break_net, gate_fingers, margins, return_ratio  # noqa: E402
+from ketfe.ngspice import spice_number  # noqa: E402
+from ketfe.ranges import CODES, INPUT_RANGE  # noqa: E402
 
 # Each loop is broken at the gate net of the device that closes it: the input
 # device of the preamplifier and of the booster, the feedback pair's gate of the
@@ -21,7 +23,7 @@ LOOPS = [
 ]
 SCHEMATICS = "build/netlist"
 
-DECK = """* Ketfe loop gain, {name} {run}
+DECK = """* Ketfe loop gain, {name} {run}{label}
 .include {header}
 .include {cells}
 .include {root}/benches/fixture.spice
@@ -36,9 +38,10 @@ vddd vddd 0 {{vddd}}
 
 * CHANNEL
 xdut in hit vth vinjref inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 strobe test_en
-+ trim0 trim1 trim2 trim3 trim4 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
++ trim0 trim1 trim2 trim3 trim4 range0 range1 ibpre ibamp ibdisc ibtrim ibinj vdda 0 vddd 0 ketfe
 xbias ibpre ibamp ibdisc ibtrim ibinj vinjref vdda 0 bench_bias
 xstatic trim0 trim1 trim2 trim3 trim4 vddd 0 bench_static
+xrange range0 range1 vddd 0 bench_range{code}
 xsensor in 0 bench_sensor
 
 * The injector is on at full scale with its switch closed, so that its
@@ -77,46 +80,72 @@ def read_data(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
 
+def measure(name, cell, net, instance, setting, env):
+    """Phase margin result of one loop, with RANGE from the table or at a given code."""
+    root, folder = env["root"], env["folder"]
+    with open(os.path.join(root, SCHEMATICS, f"{cell}.spice")) as handle:
+        fingers = gate_fingers(handle.read(), cell, net)
+    cells = os.path.join(folder, f"cells_{name}.spice")
+    with open(cells, "w") as handle:
+        handle.write(break_net(env["netlist"], cell, net, fingers))
+    tag = name if setting is None else f"{name}_code{setting}"
+    readings = {}
+    for run_name, vac, iac in (("voltage", 1, 0), ("current", 0, 1)):
+        data = os.path.join(folder, f"loop_{tag}_{run_name}.txt")
+        deck = DECK.format(name=name, run=run_name, header=env["header"], cells=cells, root=root,
+                           cdet=env["cdet"], ileak=env["ileak"], probes=f".param loop_vac={vac} loop_iac={iac}",
+                           codes=env["codes"], data=data, instance=instance,
+                           code="" if setting is None else f" code={setting}",
+                           label="" if setting is None else f", RANGE code {setting}")
+        run(deck, os.path.join(folder, f"loop_{tag}_{run_name}.sp"), os.path.join(folder, f"loop_{tag}_{run_name}.log"))
+        readings[run_name] = read_data(data)
+    frequency, v_return, _ = readings["voltage"]
+    _, _, i_probe = readings["current"]
+    return margins(frequency, return_ratio(v_return, i_probe))
+
+
 def main():
-    root = os.getcwd()
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist = handle.read()
-    cdet = os.environ.get("SIGNOFF_CDET", "5p")
-    ileak = os.environ.get("SIGNOFF_ILEAK", "0")
-    codes = "\n".join(f"rcode{bit} inj{bit} vddd 1k" for bit in range(8))
+    env = {
+        "root": os.getcwd(),
+        "folder": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": netlist,
+        "cdet": os.environ.get("SIGNOFF_CDET", "5p"),
+        "ileak": os.environ.get("SIGNOFF_ILEAK", "0"),
+        "codes": "\n".join(f"rcode{bit} inj{bit} vddd 1k" for bit in range(8)),
+    }
 
-    # The preamplifier's margin is judged at each detector capacitance, the
-    # others once a corner, so a run measures only the loops judged in it.
-    judged = [loop for loop in LOOPS if (loop[0] == "preamp") == ("SIGNOFF_CDET" in os.environ)]
+    # Without a strip capacitance a run measures the loops judged once a
+    # corner, the shaper's in every code, since the setting switches its load
+    # and compensation. With a strip capacitance inside the input range it
+    # measures the three loops of the signal chain at the table's setting.
+    # Below the range it is an unbonded input on the prober, which may sit in
+    # any setting, so the preamplifier is measured in every code. Where a loop
+    # runs in several codes, its worst margin is printed.
+    if "SIGNOFF_CDET" not in os.environ:
+        plan = [(LOOPS[1], None)] + [(LOOPS[2], code) for code in range(CODES)] + [(LOOPS[3], None)]
+    elif spice_number(env["cdet"]) < INPUT_RANGE[0]:
+        plan = [(LOOPS[0], code) for code in range(CODES)]
+    else:
+        plan = [(loop, None) for loop in LOOPS if loop[0] != "injref"]
 
     failed = False
-    for name, cell, net, instance in judged:
-        with open(os.path.join(root, SCHEMATICS, f"{cell}.spice")) as handle:
-            fingers = gate_fingers(handle.read(), cell, net)
-        cells = os.path.join(folder, f"cells_{name}.spice")
-        with open(cells, "w") as handle:
-            handle.write(break_net(netlist, cell, net, fingers))
-        readings = {}
-        for run_name, vac, iac in (("voltage", 1, 0), ("current", 0, 1)):
-            data = os.path.join(folder, f"loop_{name}_{run_name}.txt")
-            deck = DECK.format(name=name, run=run_name, header=header, cells=cells, root=root,
-                               cdet=cdet, ileak=ileak, probes=f".param loop_vac={vac} loop_iac={iac}",
-                               codes=codes, data=data, instance=instance)
-            run(deck, os.path.join(folder, f"loop_{name}_{run_name}.sp"),
-                os.path.join(folder, f"loop_{name}_{run_name}.log"))
-            readings[run_name] = read_data(data)
-        frequency, v_return, _ = readings["voltage"]
-        _, _, i_probe = readings["current"]
+    worst = {}
+    for (name, cell, net, instance), setting in plan:
         try:
-            result = margins(frequency, return_ratio(v_return, i_probe))
+            result = measure(name, cell, net, instance, setting, env)
         except LoopError as error:
             print(f"# {name}: {error}")
             failed = True
             continue
+        label = "" if setting is None else f" in RANGE code {setting}"
+        print(f"# {name}{label}: {result['pm_deg']:.2f} deg, unity gain at {result['unity_hz'] / 1e6:.1f} MHz")
+        if name not in worst or result["pm_deg"] < worst[name]["pm_deg"]:
+            worst[name] = result
+    for name, result in worst.items():
         print(f"pm_{name}_deg = {result['pm_deg']:.2f}")
-        print(f"# {name}: unity gain at {result['unity_hz'] / 1e6:.1f} MHz")
         if name == "booster":
             print(f"loopgain_booster = {result['dc_gain']:.3f}")
     return 1 if failed else 0
