@@ -123,7 +123,7 @@ flow:
 # The pending list is printed whatever the verdict.
 signoff: build
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open items)"; fi; exit $$status
 
 test: clean build unit signoff
 
