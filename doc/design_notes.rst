@@ -856,6 +856,112 @@ gain_hot_bcs (gain at 0 and 100 nA) and pm_shaper_hot_bcs, both at
 ss_hot_bcs. They met 67.72 mV/fC and 47.54 degrees in single-bench runs of
 2026-12-23 after the full run above.
 
+Input range
+-----------
+
+The RANGE pins switch part of the shaper's output capacitor Ci, the gate of
+an NMOS behind RI (42 um rppd, about 22 kOhm). At the output's rest of 0.57 to
+0.63 V a 4.4u/4u gate is 196 to 219 fF over the corners, so RI Ci is about
+4.5 ns. The output rises with the signal, so the gate stays in inversion.
+
+Choice of the switched element
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before any setting existed we swept Ci, the booster's C2 and the
+preamplifier's Cf in hand runs of the pulse deck on the extracted core (2 fC,
+no leakage, 2026-12-23):
+
+=====================  ===============  ===============  ===============  ===============
+Change                 ss_hot 7 pF      ss_hot 7 pF      ff_cold 2 pF     ff_cold 2 pF
+                       peaking (ns)     gain (mV/fC)     peaking (ns)     gain (mV/fC)
+=====================  ===============  ===============  ===============  ===============
+none                   30.41            67.2             18.29            97.6
+Ci halved              27.74            73.0             16.71            115.9
+Ci x1.5                32.47            61.5             19.42            84.0
+C2 x0.5                27.69            84.8             17.04            128.6
+C2 x1.34               31.70            59.2             18.90            84.5
+Cf x0.64               30.17            71.7             17.83            106.6
+Cf x1.44               30.71            62.5             18.85            89.0
+=====================  ===============  ===============  ===============  ===============
+
+Per nanosecond of peaking, Ci moves the gain least (12% per ns at ff_cold
+with 2 pF and 3% per ns at ss_hot with 7 pF, against 16% and 28% for Cf and
+22% and 10% for C2). It also leaves the preamplifier's damping, and with it the
+unbonded input on the prober, alone. Ci sits at a node whose other plate is
+VSSA, so its sections are switched at that grounded plate.
+
+Sections and switches
+~~~~~~~~~~~~~~~~~~~~~
+
+Ci is now a fixed gate of 1.16u/4u and two sections of the same kind, A
+(1.2u/4u) and B (3.05u/4u). The source and drain of each section form a plate
+node that an NMOS switch ties to VSSA. RANGE0 drives A's switch (1u/0.13u)
+directly, and RANGE1 drives B's switch (4u/0.13u) through an inverter on VDDD,
+so both pins low is the 5 pF setting. Single-device runs of the kit's models
+(ss 85 C 1.14 V, tt, ff -30 C 1.26 V, ff 85 C 1.14 V, ss -30 C 1.14 V) gave:
+
+- on-resistance at 10 mV across: 0.59 to 0.91 kOhm for A's switch and 0.14 to
+  0.21 kOhm for B's, so the series time constant is at most 0.055 ns with A
+  (53 to 60 fF) and 0.032 ns with B (135 to 151 fF), against RI Ci of 4.5 ns;
+- an open section leaves 13 to 16% of its capacitance on the output, its gate
+  in series with the floating plate's channel depletion and junction. The
+  sizes are chosen for the effective values;
+- an open switch leaks 0.08 pA (ss, -30 C) to 4.4 nA (ff, 85 C, B's switch)
+  at 0.5 V across. The current runs from the floating plate to VSSA, not from
+  the signal node, and the open plate rests at 0.01 to 0.32 V.
+
+The first cut kept B's switch at 1u. In the 5 pF setting its on-resistance
+lowered the gain by 0.23% at equal peaking, so the gain at tt read 0.47% below
+the channel before the change. At 4u the loss is under 0.1%.
+
+Shaper loop compensation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With both sections out, the shaper loop at the ss_hot_bcs crossing and 7 pF
+fell to 41.97 degrees (loop bench, 2026-12-23), against 47.6 in the 5 pF
+setting. The loop closes at OD and drives RI into Ci, whose series RC damps it
+near the unity-gain frequency (about 40 MHz there). A larger fixed gate for
+the fastest code could not help, because 45 degrees needs an effective Ci of
+about 3.4 um, while peaking at ss_hot with 7 pF needs at most 3.25 um.
+
+The fix is a compensation section beside CC, switched by B's inverter: CCX
+(cap_cmim 2.5u x 2.5u) from OD to a node Y, a PMOS (0.5u/0.13u) from Y to the
+mirror's cascode source FR, on when B is out, and an NMOS (0.3u/0.13u) from Y
+to OD, on when B is in, so that in the 5 pF setting both plates of CCX sit at
+OD. The first cut had no NMOS. Y then had no DC path in the 5 pF setting, and
+the operating point at ss_cold failed into a transient one, which the pulse
+bench caught as missing hits. At ss_hot_bcs with 7 pF the loop now keeps 47.4,
+49.5, 47.4 and 49.3 degrees in codes 0 to 3. The junctions at Y cost the 5 pF
+setting 0.2 degrees there (47.4 against 47.6).
+
+CCX slows codes 2 and 3, so the first sizes (A 1.69u, B 2.53u) left code 3
+within 0.23 ns of code 0 at ss_hot with 5 pF. B was enlarged and A reduced,
+with the fixed gate cut so that code 0 keeps its effective Ci.
+
+Bands
+~~~~~
+
+The band table is ``bench_range`` in benches/fixture.spice; the README and the
+datasheet print it, and ``tests/test_ranges.py`` holds them to it. Hand runs
+of the pulse deck with a given code (2 fC, no leakage, final sizes,
+2026-12-23) gave at the edges:
+
+=============  =====================  =====================  ===================
+Code, band     ss_hot peaking (ns)    ff_cold peaking (ns)   gain, bcs / ff_cold
+=============  =====================  =====================  ===================
+1, 2.0-3.0     26.53, 27.70           18.85, 19.62           68.9 / 90.7
+0, 3.0-5.2     26.83, 28.98           19.03, 19.83           66.2 / 96.7
+3, 5.2-6.0     28.20, 28.85           19.83, 20.26           68.4 / 98.8
+2, 6.0-7.0     27.49, 28.21           19.20, 19.67           68.5 / 102.0
+=============  =====================  =====================  ===================
+
+Each peaking pair is at the lower and the upper edge of the band. The gain
+column gives the lowest gain at the ss_hot_bcs crossing and the highest at
+ff_cold over the band's two edges. The least margin at an edge is 3.4% (code
+0 at 5.2 pF, ss_hot). At the range's ends it is 4.7% for peaking (ff_cold,
+2 pF) and 14% for gain (ss_hot_bcs, 7 pF, 68.5 mV/fC). The crossing ff_cold_wcs
+at 6.0 pF in code 2 gives 99.9 mV/fC, below ff_cold's 102.0.
+
 Project plumbing
 ----------------
 
