@@ -962,6 +962,49 @@ ff_cold over the band's two edges. The least margin at an edge is 3.4% (code
 2 pF) and 14% for gain (ss_hot_bcs, 7 pF, 68.5 mV/fC). The crossing ff_cold_wcs
 at 6.0 pF in code 2 gives 99.9 mV/fC, below ff_cold's 102.0.
 
+The crossings at the range's ends, from ``signoff sim benches/crossings.toml``
+runs of the pulse and loop benches with the final circuit (2026-12-23, no
+leakage), each strip with its band's code:
+
+=====================  =============  =============  ==============  ==============
+Figure                 slow_cold_typ  fast_hot_low   ss_hot_bcs      ff_cold_wcs
+=====================  =============  =============  ==============  ==============
+Gain, 2 / 7 pF         95.70, 96.03   71.56, 69.72   70.95, 68.45    95.71, 97.43
+Peaking, 2 / 7 pF      22.69, 23.61   23.37, 24.75   19.83, 21.49    26.96, 26.80
+pm_preamp, 0.5 pF      73.64          76.64          61.17           78.90
+pm_preamp, 2 / 7 pF    75.09, 78.96   73.88, 77.25   58.82, 65.53    83.83, 88.93
+pm_shaper, 2 / 7 pF    63.09, 64.65   56.33, 55.06   49.59, 47.40    67.65, 69.62
+=====================  =============  =============  ==============  ==============
+
+pm_preamp at 0.5 pF is the worst of the four codes. The loop runs at the
+crossings other than ss_hot_bcs measured the shaper in the band's code only;
+at ss_hot_bcs all four codes were run (see above).
+
+Figures of the CI run
+~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of 09d4f33 (clean clone, 2026-12-23) every locked row is met,
+the range rows with these worst values: peaking_range 18.81 ns (ff_cold,
+2 pF, 100 nA) to 28.21 ns (ss_hot, 7 pF), 4.5% and 6.0% from the limits;
+gain_range 71.05 (ss_hot, 7 pF) to 98.90 mV/fC (ff_cold, 7 pF); walk_range
+11.86 ns (ss_hot, 7 pF); pm_preamp_range 68.65, pm_booster_range 97.15 and
+pm_shaper_range 55.79 degrees. lin_dev_pct, which only the 5 pF row judges,
+reads at most 2.67% at 2 and 7 pF (ss_cold, 7 pF).
+
+Against the CI run of 4753162, the figures of the 5 pF setting moved by at
+most 0.024 ns of peaking, 0.15 mV/fC of gain (72.19 against 72.23 at
+ss_hot), 0.013 ns of walk and 0.22 e of ENC, and power is unchanged at
+0.414 mW. The shaper loop in code 0 lost 0.12 to 0.22 degrees at the CI corners
+(55.10 against 55.32 at ff_cold), from the junctions that Y adds at OD; this
+is a small real change, not run-to-run noise. The trim bench's dispersions
+moved by up to 0.007 fC, because the new devices shift the kit's mismatch
+draws that follow netlist order (0.039 fC at most, against 0.05).
+
+The burst bench at tt with 100 nA ran once at each end of the range, with its
+band's code, on 2026-12-23 (``signoff sim signoff/ketfe.toml burst --corner
+tt --at cdet=2p,7p``, outside CI): 0 errors at 2 pF (code 1) and at 7 pF
+(code 2), 43 s a run.
+
 Project plumbing
 ----------------
 

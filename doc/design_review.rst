@@ -7,8 +7,17 @@ came with a worked failing case. The first review worked its cases by hand and
 in closed form, the second by reading the plan and the specification, without
 simulation. Two more reviews followed the first transistor cut. One read its
 netlists and ran single-corner simulations and a CI run of it (R10 to R14),
-and one read the work planned after it (R15 to R19). The table keeps each
-finding, how the design answers it and the bench or run that shows it.
+and one read the work planned after it (R15 to R19). Single-corner runs of the
+extracted core at the ends of the input range gave R20 to R22, and a reviewer
+of the plan's first input range section gave R23 to R27. The input range
+setting then had two reviews of its own before it was built, each by a
+reviewer with only the specification and the changed plan, who ran small
+decks of the kit's devices but not the channel. The first (F1 to F5) read the
+switched output capacitor; the second (G1 and G2) read the plan once the
+shaper loop's switched compensation had been added. R22, R23 and R26 belong
+to the work that holds the range at its band edges and are not in this table
+yet. The table keeps each finding, how the design answers it and the bench or
+run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +230,102 @@ finding, how the design answers it and the bench or run that shows it.
      - The target is 5% from 0.5 to 4 fC at every corner, with a clean clip
        above.
      - as R10
+   * - R20
+     - With no range setting, peaking at 2 fC on the extracted core is 30.4 ns
+       at ss_hot with 7 pF (limit 30) and 18.26 ns at ff_cold with 2 pF (1.4%
+       margin), with gains of 67.2 and 97.6 mV/fC there.
+     - breaks peaking over the input range
+     - RANGE[1:0] switches sections of the shaper's output capacitor at their
+       grounded plate, from one table of strip capacitance bands (design
+       notes, Input range).
+     - peaking_range, gain_range and walk_range at 2 and 7 pF, every corner,
+       CI run named in the README
+   * - R21
+     - A prober tests unbonded channels (about 0.5 pF) in any setting, and a
+       setting for long strips can leave a loop under-damped there.
+     - can make the channel oscillate on the prober
+     - The setting leaves the preamplifier alone. The loop bench measures the
+       preamplifier at 0.5 pF in all four codes and prints the worst, the
+       three signal-chain loops at 2 and 7 pF with their codes, and the shaper
+       loop in all four codes at every corner.
+     - pm_preamp at 0.5 pF, pm_shaper, and the pm_*_range rows, CI run named
+       in the README; loop bench at the four crossings with 0.5, 2 and 7 pF
+       (design notes, Input range)
+   * - R24
+     - A setting in M1's current moves the booster's rest by about 8 times the
+       change of M1's Vgs, 90 to 120 mV for 1.4 to 1.7 times the current,
+       against saturation margins of 53 and 62 mV.
+     - puts the booster in triode in one setting
+     - The setting acts on the shaper's output capacitor and changes no bias
+       current, so the booster's operating point is the same in every code.
+     - power bench at tt in the CI run (0.414 mW as before); the operating
+       point in every setting is a check of later work
+   * - R25
+     - At ss_hot_bcs the gain at 5 pF is 67.7 mV/fC and 7 pF costs about 7%. A
+       7 pF setting that cost 5% of gain would pass the CI corners and read
+       about 59.9 at that crossing.
+     - breaks gain at a crossing
+     - The 7 pF setting takes Ci out, which raises the gain (68.5 mV/fC at
+       ss_hot_bcs with 7 pF in code 2).
+     - hand runs of the pulse bench at the four crossings with 2 and 7 pF,
+       2026-12-23 (design notes, Input range)
+   * - R27
+     - The plan suggested a larger Cf for large strips, but this preamplifier
+       is a transimpedance stage whose Cf sets the damping, so a larger Cf
+       slows the channel by about 1 ns.
+     - wastes an attempt on the wrong direction
+     - Cf is left alone. Hand runs with Cf scaled by 0.64 and 1.44 moved
+       peaking by only -0.24 and +0.56 ns for 7% to 9% of gain.
+     - hand runs of the pulse deck, 2026-12-23 (design notes, Input range)
+   * - F1
+     - A MOS-gate Ci is strongly nonlinear for a falling output (37 against
+       201 fF at ss, -30 C), and the plan left the shaper's polarity open.
+     - could break linearity at ss_cold
+     - The shaper output rises from its rest of 0.57 to 0.63 V, where the
+       gate stays in inversion, as the single MOS gate did before.
+     - lin_dev on the transistors at 5 pF, and the pulse bench's lin_dev_pct
+       at 2 and 7 pF (at most 2.67% at ss_cold with 7 pF), CI run named in
+       the README
+   * - F2
+     - The band edges are covered only by interpolated hand runs, and a strip
+       on an edge may take either code.
+     - lets a real strip in a band miss a row unseen
+     - Each edge belongs to the band above it. Band-edge rows follow in the
+       work that holds the range at its edges.
+     - hand runs at every edge with its code (design notes, Input range);
+       rows at the band edges are not built yet
+   * - F3
+     - RANGE at 00 selected the slowest setting, so a 5 pF strip with its
+       pins tied low would peak at about 30.1 ns at ss_hot.
+     - breaks peaking at the default tie
+     - Both pins low is the 5 pF setting (code 0). A connects with RANGE0
+       high, B disconnects with RANGE1 high.
+     - every 5 pF row of the CI run uses code 0
+   * - F4
+     - The added loop, operating-point and power runs had no cost estimate.
+     - can break the CI budget
+     - The loop bench adds ten small AC runs a corner. Their cost is measured
+       in the CI run and written in the README with each bench's time.
+     - README, CI time
+   * - F5
+     - The plan gave Ci as about 115 fF, which is section B's value; the
+       4.4u/4u gate is 196 to 219 fF at the output's rest.
+     - misleads the sizing by 1.8 times
+     - The design notes give Ci at its rest voltage, and RI Ci as about
+       4.5 ns.
+     - single-device runs, 2026-12-23 (design notes, Input range)
+   * - G1
+     - The gain at ff_cold in code 2 at 6.0 pF (102.0 mV/fC) was estimated to
+       exceed 110 mV/fC at ff with wcs passives.
+     - could break gain at a crossing
+     - None needed. The wcs passives lower that gain: ff_cold_wcs gives
+       99.9 mV/fC there.
+     - hand run of the pulse bench at ff_cold_wcs with 3.0, 5.2 and 6.0 pF,
+       2026-12-23
+   * - G2
+     - The shaper loop was measured in codes 1 and 2 only, so a fault in B's
+       switch, CCX or the switches at Y could reach code 3 unseen.
+     - lets a loop fault pass CI
+     - The loop bench measures the shaper loop in all four codes at every
+       corner, and pm_shaper judges the worst.
+     - pm_shaper, CI run named in the README

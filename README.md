@@ -53,40 +53,40 @@ datasheet (`doc/datasheet.rst`) gives the same table with the main curves.
 
 | Row | Limit | Worst | Corner | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| enc | at most 900 e | 665.881 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| enc_typ | at most 700 e | 588.679 | tt | stretch, met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| peaking | at least 18, at most 30 ns | 28.7962 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| gain | at least 60, at most 110 mV/fC | 72.2303 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| walk | at most 16 ns | 12.059 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| peaking_range | at least 18, at most 30 ns | 30.4072 | ss_hot | pending | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| gain_range | at least 60, at most 110 mV/fC | 67.2339 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| walk_range | at most 16 ns | 12.758 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| thr_disp | at most 0.05 fC | 0.03853 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| thr_pre | none, printed fC | 0.08708 to 0.1469 | 12 runs | stretch, printed | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| inj_1fc | at most 15 % | 10.6376 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| inj_4fc | at most 15 % | 10.646 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| inj_step | at most 0.05 fC | 0.0424639 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| inj_full_scale | at least 8 fC | 8.18803 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| power | at most 0.65 mW | 0.414413 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| hit_typ | at most 0 hits | 0 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| hit | at most 0 hits | 0 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| pm_preamp | at least 45 deg | 69.88 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| pm_booster | at least 45 deg | 97.37 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| pm_shaper | at least 45 deg | 55.32 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| pm_injref | at least 45 deg | 69.98 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| pm_preamp_range | at least 45 deg | 68.65 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
-| pm_booster_range | at least 45 deg | not measured |  | pending |  | CI, clean clone of 4753162, 2026-12-23 |
-| pm_shaper_range | at least 45 deg | not measured |  | pending |  | CI, clean clone of 4753162, 2026-12-23 |
-| model_peak | at most 5 % | 1.426 | ss_cold | met | model against the transistors (extracted preamp, booster, disc_pair) | CI, clean clone of 4753162, 2026-12-23 |
-| model_lin | at most 5 % | 0.8475 | ff_cold | stretch, met | model against the transistors (extracted preamp, booster, disc_pair) | CI, clean clone of 4753162, 2026-12-23 |
-| seq_bench | at most 0 checks | 0 | no corner | met | RTL, Icarus | CI, clean clone of 4753162, 2026-12-23 |
-| seq_reset | at most 0 outputs | 0 | no corner | met | RTL, Icarus | CI, clean clone of 4753162, 2026-12-23 |
-| flow_route | at most 0 violations | 0 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 4753162, 2026-12-23 |
-| flow_setup_slow | at least 0 ns | 4.7443 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 4753162, 2026-12-23 |
-| flow_hold_slow | at least 0 ns | 0.5775 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 4753162, 2026-12-23 |
-| flow_setup_fast | at least 0 ns | 4.8075 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 4753162, 2026-12-23 |
-| flow_hold_fast | at least 0 ns | 0.1239 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 4753162, 2026-12-23 |
-| lin_dev | at most 5 % | 2.15048 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 4753162, 2026-12-23 |
+| enc | at most 900 e | 665.746 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| enc_typ | at most 700 e | 588.672 | tt | stretch, met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| peaking | at least 18, at most 30 ns | 28.8054 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| gain | at least 60, at most 110 mV/fC | 72.1908 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| walk | at most 16 ns | 12.067 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| peaking_range | at least 18, at most 30 ns | 18.8135 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| gain_range | at least 60, at most 110 mV/fC | 71.0456 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| walk_range | at most 16 ns | 11.859 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| thr_disp | at most 0.05 fC | 0.03858 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| thr_pre | none, printed fC | 0.08926 to 0.1471 | 12 runs | stretch, printed | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| inj_1fc | at most 15 % | 10.6376 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| inj_4fc | at most 15 % | 10.646 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| inj_step | at most 0.05 fC | 0.0424639 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| inj_full_scale | at least 8 fC | 8.18803 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| power | at most 0.65 mW | 0.414413 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| hit_typ | at most 0 hits | 0 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| hit | at most 0 hits | 0 | tt | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| pm_preamp | at least 45 deg | 69.88 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| pm_booster | at least 45 deg | 97.37 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| pm_shaper | at least 45 deg | 55.1 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| pm_injref | at least 45 deg | 69.98 | ss_hot | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| pm_preamp_range | at least 45 deg | 68.65 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| pm_booster_range | at least 45 deg | 97.15 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| pm_shaper_range | at least 45 deg | 55.79 | ff_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
+| model_peak | at most 5 % | 1.448 | ss_cold | met | model against the transistors (extracted preamp, booster, disc_pair) | CI, clean clone of 09d4f33, 2026-12-23 |
+| model_lin | at most 5 % | 0.8803 | ff_cold | stretch, met | model against the transistors (extracted preamp, booster, disc_pair) | CI, clean clone of 09d4f33, 2026-12-23 |
+| seq_bench | at most 0 checks | 0 | no corner | met | RTL, Icarus | CI, clean clone of 09d4f33, 2026-12-23 |
+| seq_reset | at most 0 outputs | 0 | no corner | met | RTL, Icarus | CI, clean clone of 09d4f33, 2026-12-23 |
+| flow_route | at most 0 violations | 0 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 09d4f33, 2026-12-23 |
+| flow_setup_slow | at least 0 ns | 4.7443 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 09d4f33, 2026-12-23 |
+| flow_hold_slow | at least 0 ns | 0.5775 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 09d4f33, 2026-12-23 |
+| flow_setup_fast | at least 0 ns | 4.8075 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 09d4f33, 2026-12-23 |
+| flow_hold_fast | at least 0 ns | 0.1239 | no corner | met | routed netlist, OpenSTA | CI, clean clone of 09d4f33, 2026-12-23 |
+| lin_dev | at most 5 % | 2.15066 | ss_cold | met | extracted preamp, booster, disc_pair | CI, clean clone of 09d4f33, 2026-12-23 |
 
 <!-- end of results -->
 
@@ -239,37 +239,41 @@ their tests in `doc/design_review.rst`.
 
 ## CI time
 
-`.ci/run` on a clean clone with 8 cores took 10.8 minutes of wall time and
-58.4 processor-minutes (3456.4 s user and 50.1 s system time from
-`/usr/bin/time -v bash .ci/run`, 2026-12-23, commit 4753162, the run of the
+`.ci/run` on a clean clone with 8 cores took 11.2 minutes of wall time and
+62.9 processor-minutes (3719.9 s user and 54.7 s system time from
+`/usr/bin/time -v bash .ci/run`, 2026-12-23, commit 09d4f33, the run of the
 results table). The table gives each bench's runs and their summed time in
 that run, from the file times of the run folders (`python3
 scripts/bench_times.py build/signoff/ketfe/spec`). Each ngspice run is one
 thread, so its span is close to its processor time. The flow runs OpenROAD
-on two threads, and its 3.5 minutes of span were about 5.6 processor-minutes
+on two threads, and its 3.2 minutes of span were about 5.6 processor-minutes
 in single-bench runs.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trim | 12 | 32.6 |
-| inject | 16 | 5.8 |
-| flow | 1 | 3.5 |
-| pulse | 24 | 3.4 |
+| trim | 12 | 32.9 |
+| inject | 16 | 6.0 |
+| loop | 20 | 5.2 |
+| pulse | 24 | 4.2 |
+| flow | 1 | 3.2 |
 | burst | 4 | 2.6 |
-| loop | 20 | 2.0 |
-| model | 4 | 1.8 |
-| walk | 24 | 1.4 |
-| noise | 4 | 0.2 |
+| model | 4 | 1.9 |
+| walk | 24 | 1.7 |
+| noise | 4 | 0.3 |
 | seqbench | 1 | 0.1 |
 | power | 1 | 0.0 |
 | seqreset | 1 | 0.0 |
-| faults (the gain, inj_1fc and seq_bench rows again) | | 39 s of wall time |
+| faults (the gain, inj_1fc and seq_bench rows again) | | 41 s of wall time |
 | preamp, booster and disc_pair configurations | | about 1 |
 
-Against the shares of the 150 processor-minutes, the trim bench takes 32.6
-of its 60, the other transistor benches 15.4 of their 30 (with the range
-rows at 2 and 7 pF), the model bench and the flow about 7.4 of their 35, the
-drawn blocks about 1 of 15, and the three faults 39 s of wall time against
-10 processor-minutes. The trim deck is the same as in the run of 874cf90,
-which took 50.8 minutes for it and 75.2 processor-minutes in all, so the
+Against the shares of the 150 processor-minutes, the trim bench takes 32.9
+of its 60, the other transistor benches 20.0 of their 30 (with the range
+rows at 2 and 7 pF), the model bench and the flow about 7.5 of their 35, the
+drawn blocks about 1 of 15, and the three faults 41 s of wall time against
+10 processor-minutes. The input range added 4.5 processor-minutes to the run
+of 4753162: the loop bench now measures the three signal-chain loops at 2, 5
+and 7 pF, the shaper loop in all four codes and the preamplifier at 0.5 pF in
+all four codes (2.0 to 5.2 minutes). The pulse and walk benches ran the same
+runs as before in 5.9 minutes against 4.8. The trim
+bench took 50.8 minutes in the run of 874cf90 with the same deck, so the
 times vary by more than a third between runs on this machine.
