@@ -80,14 +80,19 @@ def read_data(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
 
-def measure(name, cell, net, instance, setting, env):
-    """Phase margin result of one loop, with RANGE from the table or at a given code."""
-    root, folder = env["root"], env["folder"]
-    with open(os.path.join(root, SCHEMATICS, f"{cell}.spice")) as handle:
+def broken_cells(name, cell, net, env):
+    """The cell netlist with the loop broken at net, written once for every code of the loop."""
+    with open(os.path.join(env["root"], SCHEMATICS, f"{cell}.spice")) as handle:
         fingers = gate_fingers(handle.read(), cell, net)
-    cells = os.path.join(folder, f"cells_{name}.spice")
+    cells = os.path.join(env["folder"], f"cells_{name}.spice")
     with open(cells, "w") as handle:
         handle.write(break_net(env["netlist"], cell, net, fingers))
+    return cells
+
+
+def measure(name, cells, instance, setting, env):
+    """Phase margin result of one loop, with RANGE from the table or at a given code."""
+    root, folder = env["root"], env["folder"]
     tag = name if setting is None else f"{name}_code{setting}"
     readings = {}
     for run_name, vac, iac in (("voltage", 1, 0), ("current", 0, 1)):
@@ -124,18 +129,24 @@ def main():
     # Below the range it is an unbonded input on the prober, which may sit in
     # any setting, so the preamplifier is measured in every code. Where a loop
     # runs in several codes, its worst margin is printed.
+    loops = {loop[0]: loop for loop in LOOPS}
     if "SIGNOFF_CDET" not in os.environ:
-        plan = [(LOOPS[1], None)] + [(LOOPS[2], code) for code in range(CODES)] + [(LOOPS[3], None)]
+        plan = [("booster", None)] + [("shaper", code) for code in range(CODES)] + [("injref", None)]
     elif spice_number(env["cdet"]) < INPUT_RANGE[0]:
-        plan = [(LOOPS[0], code) for code in range(CODES)]
+        plan = [("preamp", code) for code in range(CODES)]
     else:
-        plan = [(loop, None) for loop in LOOPS if loop[0] != "injref"]
+        plan = [(name, None) for name in ("preamp", "booster", "shaper")]
+
+    cells = {}
+    for name, _ in plan:
+        if name not in cells:
+            cells[name] = broken_cells(*loops[name][:3], env)
 
     failed = False
     worst = {}
-    for (name, cell, net, instance), setting in plan:
+    for name, setting in plan:
         try:
-            result = measure(name, cell, net, instance, setting, env)
+            result = measure(name, cells[name], loops[name][3], setting, env)
         except LoopError as error:
             print(f"# {name}: {error}")
             failed = True
