@@ -17,7 +17,7 @@ RTL := rtl/ketfe_seq.sv
 COSIM := build/rtl/ketfe_seq_cosim.vvp
 
 .PHONY: all build netlists rtl layout model model-cards response scurves layout-png datasheet-plots channel flow test
-.PHONY: signoff configs unit crossings clean
+.PHONY: signoff pending configs unit crossings clean
 
 all: channel
 
@@ -123,7 +123,10 @@ flow:
 # The pending list is printed whatever the verdict.
 signoff: build
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
-	echo "== signoff/pending"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open items)"; fi; exit $$status
+	$(MAKE) -s pending; exit $$status
+
+pending:
+	@echo "== signoff/pending"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open items)"; fi
 
 test: clean build unit signoff
 
