@@ -1022,6 +1022,11 @@ Project plumbing
   measure or a lost operating point. The model bench at tt and ``make
   response`` and ``make scurves`` at tt gave the same figures with it
   (2026-12-23).
+- Once the RANGE pins were tied, the trim bench stopped at tt with "node
+  range0 belongs to no channel". Its nodesets are copied per channel, and one
+  bench_range ties the pins of every channel of a sample. The range nodes are
+  now shared like the supplies, and the bench at tt gave 0.026 to 0.031 fC
+  after trim (single-bench run, 2026-12-23).
 
 Trim procedure
 --------------
