@@ -5,13 +5,14 @@ Ketfe is one channel of a binary readout chip for silicon strips, on IHP
 SG13G2. The strip's electron charge is converted by a transimpedance
 preamplifier, integrated by a booster and an active shaper into a unipolar
 pulse of about 24 ns peaking time, and compared with a trimmed threshold by a
-leading-edge discriminator, so that the hit bit is ready within one 25 ns
-bunch crossing. A charge injector sets its charge by a resistor ratio and a
-cap_cmim capacitor, and a test-mode sequencer with a hit counter lets a wafer
-prober scan the channel through a serial register port. The chain follows the
-ABCStar front end (Development of the front end amplifier circuit for the
-ATLAS ITk silicon strip detector, sections 3.1 to 3.4). Every transistor is an
-sg13_lv device, and every passive is the kit's rhigh, rppd, rsil or cap_cmim.
+leading-edge discriminator, so that hits from 1.25 to 10 fC at a 1 fC
+threshold fall within one 25 ns bunch crossing. A charge injector sets its
+charge by a resistor ratio and a cap_cmim capacitor, and a test-mode sequencer
+with a hit counter lets a wafer prober scan the channel through a serial
+register port. The chain follows the ABCStar front end (Development of the
+front end amplifier circuit for the ATLAS ITk silicon strip detector, sections
+3.1 to 3.4). Every transistor is an sg13_lv device, and every passive is the
+kit's rhigh, rppd, rsil or cap_cmim.
 
 Block diagram
 -------------
@@ -49,7 +50,9 @@ Ports
      - high while the shaped pulse is above threshold
    * - VTH
      - analog in
-     - threshold from the chip's global DAC, drives gates only
+     - threshold from the chip's global DAC, drives gates only. It is
+       compared with the shaper output, which rests at VDDA/2, so the DAC
+       must follow VDDA/2 or the threshold moves with VDDA
    * - VINJREF
      - analog in
      - injector reference, 0.184 V for 0.0359 fC a code
@@ -677,7 +680,10 @@ rises after exactly 16 bits. Each SCLK phase must last at least 150 ns.
 
 A scan writes CODE_START to WINDOW, writes 0x01 to CONTROL, and for each
 code polls STATUS until count_valid, reads COUNT and COUNT_CODE and writes
-0x02 to CONTROL, until busy reads 0.
+0x02 to CONTROL, until busy reads 0. A threshold scan sets LATENCY 1 and
+WINDOW 2, because near threshold HIT can come more than one crossing after
+the STROBE edge. The reset values count the first crossing alone (timing
+mode).
 
 Channel model
 -------------

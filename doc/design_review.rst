@@ -126,8 +126,9 @@ run that shows it.
        and full scale would not show it.
      - biases scans
      - The sequencer counts at most one hit per strobe over a programmable
-       window of crossings, two by default for scans; a window of one keeps
-       the single-crossing timing mode.
+       window of crossings. A threshold scan sets WINDOW 2 (README and
+       datasheet, scan steps), and the reset value of one is the
+       single-crossing timing mode.
      - burst bench with a code of 1.16 fC, just above the 1 fC threshold, at
        every corner
    * - R10

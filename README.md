@@ -2,11 +2,12 @@
 
 Ketfe is one channel of a binary silicon-strip readout chip on IHP SG13G2. A
 strip's charge is amplified, shaped into a unipolar pulse of about 23 ns
-peaking time and compared with a trimmed threshold, so that a hit bit is ready
-within one 25 ns bunch crossing. A charge injector and a test-mode sequencer
-with a hit counter let a wafer prober scan the channel without a sensor. The
-front end follows the ABCStar chain (Development of the front end amplifier
-circuit for the ATLAS ITk silicon strip detector, sections 3.1 to 3.4).
+peaking time and compared with a trimmed threshold, so that hits from 1.25 to
+10 fC at a 1 fC threshold fall within one 25 ns bunch crossing. A charge
+injector and a test-mode sequencer with a hit counter let a wafer prober scan
+the channel without a sensor. The front end follows the ABCStar chain
+(Development of the front end amplifier circuit for the ATLAS ITk silicon
+strip detector, sections 3.1 to 3.4).
 
 ```
  VINJREF INJ_CODE[7:0] STROBE TEST_EN
@@ -96,7 +97,7 @@ datasheet (`doc/datasheet.rst`) gives the same table with the main curves.
 |---|---|---|
 | IN | analog | strip input, DC-coupled, electron signal |
 | HIT | digital out, VDDD | high while the shaped pulse is above threshold |
-| VTH | analog in | threshold from the global DAC, drives gates only |
+| VTH | analog in | threshold from the global DAC, drives gates only. It is compared with the shaper output, which rests at VDDA/2, so the DAC must follow VDDA/2 or the threshold moves with VDDA |
 | VINJREF | analog in | injector reference, 0.184 V for 0.0359 fC a code |
 | INJ0 to INJ7 | digital in | injector code |
 | STROBE | digital in | high shorts R2; the rising edge injects |
@@ -182,7 +183,10 @@ latch, so a pulse shorter than a clock period is counted too.
 
 A prober's scan goes as follows:
 
-1. Write CODE_START to WINDOW and read them back.
+1. Write CODE_START to WINDOW and read them back. A threshold scan sets
+   LATENCY 1 and WINDOW 2, because near threshold HIT can come more than one
+   crossing after the STROBE edge. The reset values count the first crossing
+   alone (timing mode).
 2. Write 0x01 to CONTROL. The sequencer raises TEST_EN, sets CODE_START on
    the injector and runs the first burst.
 3. Read STATUS until count_valid is set, then read COUNT and COUNT_CODE and
